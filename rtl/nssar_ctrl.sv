@@ -1,0 +1,162 @@
+// Phase control, SAR register and code output of the noise-shaping SAR ADC.
+`timescale 1ns / 1ps
+
+module nssar_ctrl (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       cmp_out,
+    output logic       track,
+    output logic       sample_top,
+    output logic       cmp_clk,
+    output logic [8:0] dac_pa,
+    output logic [8:0] dac_pb,
+    output logic [8:0] dac_na,
+    output logic [8:0] dac_nb,
+    output logic       amp_en,
+    output logic       share,
+    output logic       res_rst,
+    output logic       int_clr,
+    output logic       bias_en,
+    output logic       bias_hold,
+    output logic [8:0] code,
+    output logic       code_valid
+);
+
+  // SLOT COUNTER
+  logic [3:0] slot;
+  logic [3:0] slot_next;
+  logic [3:0] conversion;   // conversions since the last refresh
+  logic       refresh;
+  logic [1:0] warmup;       // conversions since reset, saturating at 3
+
+  assign slot_next = slot + 4'd1;
+  assign refresh   = (conversion == 4'd0);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) slot <= 4'd15;
+    else        slot <= slot_next;
+  end
+
+  // PHASES ON THE RISING EDGE
+  logic track_rise;       // slots 0 to 2
+  logic share_rise;       // slot 13
+  logic reset_rise;       // every slot but 12 and 13
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      sample_top <= 1'b0;
+      track_rise <= 1'b0;
+      amp_en     <= 1'b0;
+      share_rise <= 1'b0;
+      reset_rise <= 1'b1;
+      bias_en    <= 1'b0;
+      int_clr    <= 1'b1;
+    end else begin
+      sample_top <= (slot_next <= 4'd1);
+      track_rise <= (slot_next <= 4'd2);
+      amp_en     <= (slot_next == 4'd12);
+      share_rise <= (slot_next == 4'd13);
+      reset_rise <= (slot_next != 4'd12) && (slot_next != 4'd13);
+      bias_en    <= refresh && (slot_next <= 4'd10);
+      int_clr    <= 1'b0;
+    end
+  end
+
+  // PHASES ON THE FALLING EDGE
+  logic track_fall;       // falling edge in slot 15 to falling edge in slot 2
+  logic share_fall;       // falling edge in slot 13 to falling edge in slot 14
+  logic reset_fall;       // falling edge in slot 14 to falling edge in slot 12
+  logic compare;          // falling edge in slot 2 to falling edge in slot 11
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      track_fall <= 1'b1;
+      share_fall <= 1'b0;
+      reset_fall <= 1'b1;
+      compare    <= 1'b0;
+      bias_hold  <= 1'b0;
+    end else begin
+      track_fall <= (slot == 4'd15) || (slot <= 4'd1);
+      share_fall <= (slot == 4'd13);
+      reset_fall <= (slot != 4'd12) && (slot != 4'd13);
+      compare    <= (slot >= 4'd2) && (slot <= 4'd10);
+      bias_hold  <= refresh && (slot <= 4'd9);
+    end
+  end
+
+  // Each edge pair is set by one edge and cleared by the other, so the
+  // products below change on one clock edge at a time and cannot glitch.
+  assign track   = track_rise & track_fall;
+  assign share   = share_rise & share_fall;
+  assign res_rst = reset_rise & reset_fall;
+  assign cmp_clk = clk & compare;
+
+  // SAR REGISTER
+  // The DAC state updates on the falling edge after each decision and is
+  // restored inside the track phase. Its clock runs only in those slots.
+  logic sar_enable;
+  logic sar_clk;
+  logic [3:0] bit_index;
+
+  assign sar_enable = (slot == 4'd1) || ((slot >= 4'd3) && (slot <= 4'd11));
+  assign bit_index  = 4'd11 - slot;
+
+  nssar_clock_gate sar_gate (
+      .clk    (~clk),
+      .enable (sar_enable),
+      .gclk   (sar_clk)
+  );
+
+  always_ff @(posedge sar_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      dac_pa <= '1;
+      dac_pb <= '0;
+      dac_na <= '1;
+      dac_nb <= '0;
+    end else if (slot == 4'd1) begin
+      dac_pa <= '1;
+      dac_pb <= '0;
+      dac_na <= '1;
+      dac_nb <= '0;
+    end else if (bit_index == 4'd0) begin
+      // Half-LSB step: one 0.5u half on the p side only.
+      if (cmp_out) dac_pb[0] <= 1'b1;
+      else         dac_pa[0] <= 1'b0;
+    end else if (cmp_out) begin
+      dac_pb[bit_index] <= 1'b1;
+      dac_na[bit_index] <= 1'b0;
+    end else begin
+      dac_pa[bit_index] <= 1'b0;
+      dac_nb[bit_index] <= 1'b1;
+    end
+  end
+
+  // CODE AND REFRESH REGISTERS
+  // Clocked once per conversion, on the edge that enters slot 14, so the
+  // refresh flag already belongs to the next conversion in slot 15.
+  logic conversion_clk;
+
+  nssar_clock_gate code_gate (
+      .clk    (clk),
+      .enable (slot == 4'd13),
+      .gclk   (conversion_clk)
+  );
+
+  // The bits are the p-side b halves: each is raised exactly when its
+  // decision was 1.
+  always_ff @(posedge conversion_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      code       <= '0;
+      conversion <= 4'd0;
+      warmup     <= 2'd0;
+    end else begin
+      code       <= dac_pb;
+      conversion <= conversion + 4'd1;
+      if (warmup != 2'd3) warmup <= warmup + 2'd1;
+    end
+  end
+
+  // Valid in slot 14 from the third conversion after reset.
+  assign code_valid = (warmup == 2'd3) && (slot == 4'd14);
+
+endmodule
