@@ -1,0 +1,129 @@
+"""Whole converter on transistors: one 18-conversion record of a -1 dBFS sine."""
+
+import math
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import adc_measure as measure                                     # noqa: E402
+from adc_stimulus import (CONVERSION, FIRST_EDGE, OSDI, STEP,     # noqa: E402
+                          measured_window, record_end, stimulus)
+
+ROOT = Path(__file__).resolve().parent.parent
+AMPLITUDE = 10 ** (-1 / 20) * 1.0          # V differential, -1 dBFS
+FREQUENCY = 31.25e3                        # half a period over the record
+WAVES = ["sample_top", "code_valid", "vintp", "vintn", "vcmt"] + [f"code{bit}" for bit in range(9)]
+
+
+def sine_input(centre):
+    """The differential input and its deck text, centred on the record."""
+    def x(t):
+        return AMPLITUDE * np.sin(2 * math.pi * FREQUENCY * (np.asarray(t) - centre))
+    phase = -2 * math.pi * FREQUENCY * centre
+    delay = -phase / (2 * math.pi * FREQUENCY)
+    text = (f"vsig_p sig_p 0 sin(0.5 {AMPLITUDE / 2} {FREQUENCY} {-delay} 0 0)\n"
+            f"vsig_n sig_n 0 sin(0.5 {-AMPLITUDE / 2} {FREQUENCY} {-delay} 0 0)\n")
+    return x, text
+
+
+def write_deck(folder, centre):
+    x, source = sine_input(centre)
+    start, end = measured_window()
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    core = (ROOT / "analog" / "adc_core.sp").read_text()
+    system = (ROOT / "benches" / "adc_system.inc").read_text().replace("$ROOT", str(ROOT))
+    saves = " ".join(f"v({name})" for name in WAVES)
+    deck = f"""* whole converter, sine record
+{header}
+{netlist}
+{core}
+{system}
+{stimulus()}
+{source}
+rsig_p sig_p vinp 1k
+rsig_n sig_n vinn 1k
+xadc vinp vinn vref clk rst_n code8 code7 code6 code5 code4 code3 code2 code1 code0 code_valid vdd 0 adc_system
+esample_top sample_top 0 xadc.sample_top 0 1
+evintp vintp 0 xadc.xcore.vintp 0 1
+evintn vintn 0 xadc.xcore.vintn 0 1
+evcmt vcmt 0 xadc.xcore.vcmt 0 1
+.option method=gear reltol=1e-4
+.tran {STEP} {record_end()}
+.control
+save {saves} i(vdd) i(vref)
+run
+meas tran charge_vdd integ i(vdd) from={start} to={end}
+meas tran charge_vref integ i(vref) from={start} to={end}
+echo "charge_vdd = $&charge_vdd" > charges.txt
+echo "charge_vref = $&charge_vref" >> charges.txt
+linearize {saves}
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt {saves}
+.endc
+.end
+"""
+    (folder / "converter.sp").write_text(deck)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(
+        f"osdi {path}\n" for path in OSDI))
+    return x
+
+
+def read_charges(path):
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        name, _, value = line.partition("=")
+        values[name.strip()] = float(value)
+    if set(values) != {"charge_vdd", "charge_vref"}:
+        raise measure.MeasureError(f"{path}: charges missing")
+    return values
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vref = float(os.environ["SIGNOFF_VREF"])
+    start, end = measured_window()
+    centre = 0.5 * (start + end)
+    x_of_t = write_deck(folder, centre)
+
+    started = time.process_time()
+    run = subprocess.run(["ngspice", "-b", "converter.sp"], cwd=folder,
+                         stdout=open(folder / "ngspice.log", "w"), stderr=subprocess.STDOUT)
+    cpu = time.process_time() - started + sum(os.times()[2:4])
+    if run.returncode != 0:
+        print(f"ngspice failed with code {run.returncode}; see {folder / 'ngspice.log'}")
+        return 1
+
+    table = measure.read_table(folder / "waves.txt", WAVES)
+    pairs = measure.conversions(table, vdd)
+    code = measure.codes(table, pairs[:, 1], vdd)
+    x = x_of_t(pairs[:, 0])
+    vint = measure.at(table, "vintp", pairs[:, 0]) - measure.at(table, "vintn", pairs[:, 0])
+    middle = 0.5 * (measure.at(table, "vintp", pairs[:, 0]) + measure.at(table, "vintn", pairs[:, 0]))
+    common = middle - measure.at(table, "vcmt", pairs[:, 0])
+    charges = read_charges(folder / "charges.txt")
+    seconds = end - start
+    power = (measure.average_power_uw(-charges["charge_vdd"], seconds, vdd)
+             + measure.average_power_uw(-charges["charge_vref"], seconds, vref))
+
+    print(f"conversions = {len(code)}")
+    print(f"track_error_lsb = {measure.track_error_lsb(code, x):.4f}")
+    print(f"int_cm_error_mv = {np.max(np.abs(common)) * 1e3:.3f}")
+    print(f"loop_c = {measure.loop_coefficient(x[:-1], code[:-1], vint[1:], vint[:-1]):.3f}")
+    print(f"analog_power_uw = {power:.3f}")
+    print(f"cpu_s = {cpu:.1f}")
+    print(f"cpu_per_conversion_s = {cpu / ((record_end() - FIRST_EDGE) / CONVERSION):.1f}")
+    for value, level in zip(code, x):
+        print(f"code {value} for an ideal {measure.ideal_code(level):.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
