@@ -33,4 +33,6 @@ alogic_out [d_track d_sample_top d_cmp_clk d_amp_en d_share d_res_rst d_int_clr 
 
 .model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 .model nssar d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/nssar_cosim.vvp"] delay=250p
-.model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=80p t_fall=80p)
+* Unknown levels reach the blocks as 0 V, so that the operating point sees one consistent state
+* before the reset pulse defines every output.
+.model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=80p t_fall=80p)

@@ -24,10 +24,9 @@ def sine_input(centre):
     """The differential input and its deck text, centred on the record."""
     def x(t):
         return AMPLITUDE * np.sin(2 * math.pi * FREQUENCY * (np.asarray(t) - centre))
-    phase = -2 * math.pi * FREQUENCY * centre
-    delay = -phase / (2 * math.pi * FREQUENCY)
-    text = (f"vsig_p sig_p 0 sin(0.5 {AMPLITUDE / 2} {FREQUENCY} {-delay} 0 0)\n"
-            f"vsig_n sig_n 0 sin(0.5 {-AMPLITUDE / 2} {FREQUENCY} {-delay} 0 0)\n")
+    phase = math.degrees(-2 * math.pi * FREQUENCY * centre)
+    text = (f"vsig_p sig_p 0 sin(0.5 {AMPLITUDE / 2} {FREQUENCY} 0 0 {phase})\n"
+            f"vsig_n sig_n 0 sin(0.5 {-AMPLITUDE / 2} {FREQUENCY} 0 0 {phase})\n")
     return x, text
 
 
@@ -53,7 +52,6 @@ esample_top sample_top 0 xadc.sample_top 0 1
 evintp vintp 0 xadc.xcore.vintp 0 1
 evintn vintn 0 xadc.xcore.vintn 0 1
 evcmt vcmt 0 xadc.xcore.vcmt 0 1
-.option method=gear reltol=1e-4
 .tran {STEP} {record_end()}
 .control
 save {saves} i(vdd) i(vref)
@@ -113,6 +111,8 @@ def main():
     power = (measure.average_power_uw(-charges["charge_vdd"], seconds, vdd)
              + measure.average_power_uw(-charges["charge_vref"], seconds, vref))
 
+    np.savetxt(folder / "codes.csv", np.column_stack([pairs[:, 0], x, code]), delimiter=",",
+               header="sampling_instant_s,input_v,code", comments="")
     print(f"conversions = {len(code)}")
     print(f"track_error_lsb = {measure.track_error_lsb(code, x):.4f}")
     print(f"int_cm_error_mv = {np.max(np.abs(common)) * 1e3:.3f}")

@@ -1,0 +1,88 @@
+Design review
+=============
+
+The plan was reviewed before design work started by reviewers who had no part in it. They worked concrete cases through the
+plan by hand and with small behavioural loop models, and simulated no circuits. Every finding below changed the plan, and no
+requirement was eased. The last column names the test or run that now covers the finding, or says that it is not built yet
+(each such item is listed in ``signoff/pending``).
+
+Serious findings
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 28 36
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - The main and auxiliary pairs share the StrongARM tail, so k follows the integrator's common mode. +9 mV at G = 24 gives
+       c > 1.89 and an unstable loop, and -60 mV gives c = 0.1.
+     - Only differential charge reaches C_INT, whose common mode is held at V_CMT within 10 mV. k is measured at the corner
+       and the model takes the measured value. c must stay within 0.6 to 1.6.
+     - ``comparator`` bench: ``k``, ``k_low`` and ``k_high`` at V_CMT and V_CMT ± 30 mV. ``integrator`` bench:
+       ``cm_error_mv``. ``converter`` bench: ``int_cm_error_mv`` and ``loop_c`` on transistors. The model is not built yet.
+   * - R2
+     - C_RES floats during the comparisons, and the ±0.45 V top-plate swings leave 1 to 2 fC on it with the input's sign
+       (HD3 near -71 dBc).
+     - C_RES stays in reset and the RA's nodes are clamped until ``amp_en`` rises in slot 12.
+     - ``ra_gain`` bench: ``swing_diff_mv``, the difference of two zero-residue outputs after swings of each sign.
+   * - R3
+     - A clock halted in slot 12, or in slots 0 to 10 of a refresh conversion, leaves the RA or the bias on (1.6 to 3.4 µA
+       at fast).
+     - A clock-loss detector in ``ra_core`` opens the hold switch and turns the RA and the bias off wherever the clock stops.
+     - ``ra_halt`` bench: the clock stopped high and low in slot 12, in slot 5 of a refresh conversion and between
+       conversions, worst current as ``idle_na``.
+   * - R4
+     - If the hold switch opens 100 ps after the bias stops, C_B loses 4.6 mV and G falls from 16.2 to 14 at -40 C.
+     - ``bias_hold`` opens on the falling edge in slot 10 and ``bias_en`` falls at the end of slot 10. The same
+       break-before-make separates ``share`` and ``res_rst``.
+     - ``rtl/nssar_ctrl.sv`` sets each edge pair from opposite clock edges. ``ra_gain`` bench: ``vb_step_mv`` and
+       ``refresh_gain_pct``.
+   * - R5
+     - Without clock gating the logic costs about 28 µW and the whole ADC about 43 µW.
+     - The SAR register and the code and refresh registers run on gated clocks.
+     - Clock gates are in ``rtl/nssar_ctrl.sv``. The routed logic power and the ``adc_power`` row are not built yet.
+   * - R6
+     - The separate benches needed 288 whole-converter conversions, about 45 minutes of CI.
+     - One 18-conversion sine record per corner serves ``convert``, ``model_agreement`` and ``adc_power``, and the static
+       levels run as separate jobs.
+     - ``converter`` prints ``cpu_per_conversion_s``, the README keeps the figure at typical, and ``.ci/run`` prints the
+       elapsed time of every bench run and of the whole run.
+   * - R7
+     - Without offsets in the model, a 0.25 LSB offset on transistors gives a 21 % median disagreement on the integrator rms.
+     - The model takes offsets, charge steps, k, G and its droop, compression, C_RES, C_INT, alpha and leakage from the block
+       benches at the corner.
+     - Not built yet (the model and the ``model_agreement`` row).
+
+Minor findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - Finding
+     - Fix
+     - Covered by
+   * - M1
+     - The half-LSB step moves exactly one 0.5u half on the p side.
+     - ``rtl/nssar_ctrl.sv`` (bit 0 touches ``dac_pa[0]`` or ``dac_pb[0]`` only). The logic bench assertion and the slot-12
+       residue check are not built yet.
+   * - M2
+     - c = alpha k G (1 - a) is budgeted within 0.6 to 1.6, and the shaped quantization line is 84 ± 3 dB.
+     - ``converter`` prints ``loop_c`` fitted from its record, a rough estimate from 16 conversions.
+   * - M3
+     - The ideal transfer is input = (code - 255.5) × LSB.
+     - ``benches/adc_measure.py`` and its tests, used by ``adc_static`` and ``converter``.
+   * - M4
+     - The model bench uses a coherent tone near 3 kHz with ten harmonics in band.
+     - Not built yet (the model bench).
+   * - M5
+     - The clock is fixed at 16 MHz ± 2 %, and lower sample rates come from idle clocks between conversions.
+     - The datasheet is not written yet.
+   * - M6
+     - The input common mode is 0.5 ± 0.05 V.
+     - All benches use 0.5 V. The crossings at 0.45 and 0.55 V are not run yet.
