@@ -1,0 +1,220 @@
+Comparator: integrator weight k, decision time, offset and noise estimate
+
+.param vcmt=0.6 vmain=0 vaux=0 vauxcm=0.6 sequence=0 noise_mode=0
+.param rsource={1000-999*noise_mode} rhold={1e12-(1e12-1)*noise_mode} rbypass={1e12-(1e12-1)*noise_mode}
+
+* SUPPLY AND CLOCK
+vdd vdd 0 {vdd}
+vclk clk_pulse 0 pulse({noise_mode*vdd} {vdd} 2n 100p 100p 31.15n 62.5n)
+vwindow window 0 pwl(0 1 520n 1 520.1n 0)
+bclk clk_source 0 v=v(clk_pulse)*v(window)
+rclk clk_source clk 200
+
+* INPUT RELEASE
+* The DAC top plates and the integrator capacitors float while the comparator decides, so the
+* sources are cut off while clk is high and kickback stays on the capacitors. ngspice takes an
+* open switch into .noise, so 1 Ohm bypasses close the inputs in the noise run.
+bfloat float 0 v=vdd-(1-noise_mode)*v(clk_source)
+.model release sw vt={vdd/2} vh=0 ron=1 roff=1e12
+
+* MAIN INPUTS
+* The sequence run steps the input in the middle of each low phase: -20 mV, +1 mV, +20 mV,
+* -1 mV, +0.9 V, -1 mV, -0.9 V, +1 mV around the measured threshold.
+vstep step 0 pwl(0 -20m 48n -20m 48.1n 1m 110n 1m 110.1n 20m 173n 20m 173.1n -1m
++ 235n -1m 235.1n 0.9 298n 0.9 298.1n -1m 360n -1m 360.1n -0.9 423n -0.9 423.1n 1m)
+bmainp mainp_source 0 v=vcmt+(vmain+sequence*v(step))/2
+bmainn mainn_source 0 v=vcmt-(vmain+sequence*v(step))/2
+vnoise mainp_source mainp_ac dc 0 ac 1
+rmainp mainp_ac mainp_feed {rsource}
+rmainn mainn_source mainn_feed {rsource}
+smainp mainp_feed inp float 0 release
+smainn mainn_feed inn float 0 release
+rbypassp mainp_feed inp {rbypass}
+rbypassn mainn_feed inn {rbypass}
+xdacp inp 0 cap_cmim w=25.8u l=25.8u
+xdacn inn 0 cap_cmim w=25.8u l=25.8u
+
+* INTEGRATOR INPUTS
+vauxp auxp_source 0 {vauxcm+vaux/2}
+vauxn auxn_source 0 {vauxcm-vaux/2}
+rauxp auxp_source auxp_feed {rsource}
+rauxn auxn_source auxn_feed {rsource}
+sauxp auxp_feed auxp float 0 release
+sauxn auxn_feed auxn float 0 release
+rbypassauxp auxp_feed auxp {rbypass}
+rbypassauxn auxn_feed auxn {rbypass}
+xintp auxp 0 cap_cmim w=23u l=23u
+xintn auxn 0 cap_cmim w=23u l=23u
+
+* DEVICE UNDER TEST
+xdut inp inn auxp auxn clk out vdd 0 comparator
+xlogic out 0 cparasitic c=5f
+
+* NOISE FIXTURE
+* Holds both latch outputs at vdd in the noise run, so the input pairs sit at their
+* integration-phase operating point, and senses the differential current they deliver.
+* rhold is 1 TOhm in the transient runs.
+vholdn xdut.outn holdn 0
+vholdp xdut.outp holdp 0
+rholdn holdn vdd {rhold}
+rholdp holdp vdd {rhold}
+hsensen sensen 0 vholdn 1
+hsensep sensep 0 vholdp 1
+esense sense 0 sensen sensep 1
+
+.control
+option noinit
+set steps = 14
+let supply = @vdd[dc]
+let half_supply = supply/2
+let onset_level = supply - 0.3
+set half = "$&half_supply"
+set onset = "$&onset_level"
+
+* THRESHOLD SEARCHES
+* Each search finds the main differential input where the decision flips, for one integrator
+* input and common mode; every step is one decision from reset, read just before clk falls.
+set search_aux = ( 0 10m -10m 10m -10m 10m -10m )
+set search_cm = ( 0.6 0.6 0.6 0.57 0.57 0.63 0.63 )
+set thresholds = ( )
+let n = 0
+foreach aux $search_aux
+  let n = n + 1
+  set cm = $search_cm[$&n]
+  alterparam vaux = $aux
+  alterparam vauxcm = $cm
+  set low = -25m
+  set high = 25m
+  let i = 0
+  while i < $steps
+    let middle = ($low + $high)/2
+    set middle_value = "$&middle"
+    alterparam vmain = $middle_value
+    reset
+    save out
+    tran 0.05n 33n
+    let decision = v(out)[length(v(out))-1]
+    if decision > $half
+      set high = $middle_value
+    else
+      set low = $middle_value
+    end
+    destroy all
+    let i = i + 1
+  end
+  let threshold = ($low + $high)/2
+  set thresholds = ( $thresholds "$&threshold" )
+end
+
+let offset = $thresholds[1]
+let k = -($thresholds[2] - $thresholds[3])/20m
+let k_low = -($thresholds[4] - $thresholds[5])/20m
+let k_high = -($thresholds[6] - $thresholds[7])/20m
+let offset_mv = offset*1e3
+set offset_value = "$&offset"
+set k_value = "$&k"
+set k_low_value = "$&k_low"
+set k_high_value = "$&k_high"
+set offset_mv_value = "$&offset_mv"
+
+* DECISION SEQUENCE
+* The clock stops after decision 7, and the supply current is averaged 0.6 us later; the
+* tail node keeps charging through the input pairs for a while after each decision.
+alterparam vaux = 0
+alterparam vauxcm = 0.6
+alterparam vmain = $offset_value
+alterparam sequence = 1
+reset
+save clk out xdut.clki xdut.outn xdut.outp vdd#branch
+tran 0.05n 1.2u
+
+* Decisions 0 to 7 expect 0 1 1 0 1 0 0 1; each is read before clk falls and again at the
+* end of the low phase, which checks that out holds.
+let expected = 0*vector(8)
+let expected[1] = 1
+let expected[2] = 1
+let expected[4] = 1
+let expected[7] = 1
+let wrong = 0
+let j = 0
+while j < 8
+  let read_time = 2n + j*62.5n + 31n
+  let hold_time = 2n + j*62.5n + 62n
+  meas tran level find v(out) at=$&read_time > /dev/null
+  meas tran held find v(out) at=$&hold_time > /dev/null
+  if (level > $half) ne expected[j]
+    let wrong = wrong + 1
+  end
+  if (held > $half) ne expected[j]
+    let wrong = wrong + 1
+  end
+  let j = j + 1
+end
+
+meas tran idle avg vdd#branch from=1.1u to=1.2u > /dev/null
+let idle_na = -1e9*idle
+set idle_value = "$&idle_na"
+
+* Decisions 1, 3, 5 and 7 are the 1 mV ones, each flipping out; 5 and 7 follow a 0.9 V input.
+meas tran clock1 when v(clk)=$half rise=2 > /dev/null
+meas tran clock3 when v(clk)=$half rise=4 > /dev/null
+meas tran clock5 when v(clk)=$half rise=6 > /dev/null
+meas tran clock7 when v(clk)=$half rise=8 > /dev/null
+meas tran out1 when v(out)=$half rise=1 from=64n > /dev/null
+meas tran out3 when v(out)=$half fall=1 from=189n > /dev/null
+meas tran out5 when v(out)=$half fall=1 from=314n > /dev/null
+meas tran out7 when v(out)=$half rise=1 from=439n > /dev/null
+let decide = 0*vector(4)
+let decide[0] = out1 - clock1
+let decide[1] = out3 - clock3
+let decide[2] = out5 - clock5
+let decide[3] = out7 - clock7
+let decide_ns = 1e9*vecmax(decide)
+
+* Integration time: from the internal clock edge until the first latch output has fallen
+* by 0.3 V, a low estimate of the PMOS threshold, so the noise estimate errs high.
+meas tran internal1 when v(xdut.clki)=$half rise=2 > /dev/null
+meas tran internal3 when v(xdut.clki)=$half rise=4 > /dev/null
+meas tran internal5 when v(xdut.clki)=$half rise=6 > /dev/null
+meas tran internal7 when v(xdut.clki)=$half rise=8 > /dev/null
+meas tran onset1 when v(xdut.outn)=$onset fall=1 from=64n > /dev/null
+meas tran onset3 when v(xdut.outp)=$onset fall=1 from=189n > /dev/null
+meas tran onset5 when v(xdut.outp)=$onset fall=1 from=314n > /dev/null
+meas tran onset7 when v(xdut.outn)=$onset fall=1 from=439n > /dev/null
+let integration = 0*vector(4)
+let integration[0] = onset1 - internal1
+let integration[1] = onset3 - internal3
+let integration[2] = onset5 - internal5
+let integration[3] = onset7 - internal7
+let bandwidth = 0.5/vecmin(integration)
+set bandwidth_value = "$&bandwidth"
+let integration_ns = 1e9*vecmin(integration)
+set decide_value = "$&decide_ns"
+set wrong_value = "$&wrong"
+set integration_value = "$&integration_ns"
+
+* NOISE ESTIMATE
+* ngspice has no periodic noise analysis, so this is an estimate from .noise: the input-referred
+* density of the pairs at their integration-phase operating point (clk high, latch outputs held
+* at vdd), integrated from 1 kHz to 1/(2 T), the noise bandwidth of integrating for T.
+alterparam sequence = 0
+alterparam vmain = $offset_value
+alterparam noise_mode = 1
+reset
+op
+noise v(sense) vnoise dec 20 1k $bandwidth_value
+let noise_uv = inoise_total*1e6
+set noise_value = "$&noise_uv"
+
+echo "k = $k_value"
+echo "k_low = $k_low_value"
+echo "k_high = $k_high_value"
+echo "offset_mv = $offset_mv_value"
+echo "decide_ns = $decide_value"
+echo "wrong_decisions = $wrong_value"
+echo "idle_na = $idle_value"
+echo "integration_ns = $integration_value"
+echo "noise_uv = $noise_value"
+.endc
+
+.end
