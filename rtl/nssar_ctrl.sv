@@ -38,6 +38,8 @@ module nssar_ctrl (
   end
 
   // PHASES ON THE RISING EDGE
+  // The integrator clear lasts from reset until the first share, because it
+  // needs about half a microsecond at the slow corner.
   logic track_rise;       // slots 0 to 2
   logic share_rise;       // slot 13
   logic reset_rise;       // every slot but 12 and 13
@@ -58,7 +60,7 @@ module nssar_ctrl (
       share_rise <= (slot_next == 4'd13);
       reset_rise <= (slot_next != 4'd12) && (slot_next != 4'd13);
       bias_en    <= refresh && (slot_next <= 4'd10);
-      int_clr    <= 1'b0;
+      if (slot_next == 4'd13) int_clr <= 1'b0;
     end
   end
 
