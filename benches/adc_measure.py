@@ -126,36 +126,6 @@ def static_error_pctfs(code, x):
     return float(abs(code.mean() - ideal_code(x)) * LSB / FULL_SCALE * 100)
 
 
-def loop_coefficient(x, code, vint_end, vint_start):
-    """The loop's c = alpha k G (1 - a), fitted from one record.
-
-    The integrator update v[n+1] = a v[n] + b r[n], with r = x - y the residue
-    in volts, gives b by least squares. The quantizer keeps y - x - kappa v
-    within half an LSB, so kappa is the centre of the minimax fit. c = kappa b."""
-    x, vint_end, vint_start = (np.asarray(v, dtype=float) for v in (x, vint_end, vint_start))
-    y = (np.asarray(code, dtype=float) - MID_CODE) * LSB
-    if len(x) < 4 or not len(x) == len(y) == len(vint_end) == len(vint_start):
-        raise MeasureError("too few or unequal conversions to fit the loop")
-    fit, *_ = np.linalg.lstsq(np.column_stack([vint_start, x - y]), vint_end, rcond=None)
-    excess = y - x
-    if np.max(np.abs(vint_start)) == 0:
-        raise MeasureError("the integrator never moved")
-
-    def worst(kappa):
-        return np.max(np.abs(excess - kappa * vint_start))
-
-    # Ternary search on a convex function, a fixed number of steps.
-    bound = 10 * (np.max(np.abs(excess)) + LSB) / np.min(np.abs(vint_start[vint_start != 0]))
-    low, high = -bound, bound
-    for _ in range(200):
-        left, right = low + (high - low) / 3, high - (high - low) / 3
-        if worst(left) < worst(right):
-            high = right
-        else:
-            low = left
-    return float(0.5 * (low + high) * fit[1])
-
-
 def average_power_uw(charge, seconds, volts):
     """Power in microwatts from the charge a source delivered over an interval."""
     if seconds <= 0 or not math.isfinite(charge):

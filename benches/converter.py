@@ -40,6 +40,8 @@ def write_deck(folder, centre):
     saves = " ".join(f"v({name})" for name in WAVES)
     deck = f"""* whole converter, sine record
 {header}
+* The default relative tolerance holds the whole converter to about 40 s of CPU per conversion at typ.
+.option reltol=1e-3
 {netlist}
 {core}
 {system}
@@ -103,7 +105,6 @@ def main():
     pairs = measure.conversions(table, vdd)
     code = measure.codes(table, pairs[:, 1], vdd)
     x = x_of_t(pairs[:, 0])
-    vint = measure.at(table, "vintp", pairs[:, 0]) - measure.at(table, "vintn", pairs[:, 0])
     middle = 0.5 * (measure.at(table, "vintp", pairs[:, 0]) + measure.at(table, "vintn", pairs[:, 0]))
     common = middle - measure.at(table, "vcmt", pairs[:, 0])
     charges = read_charges(folder / "charges.txt")
@@ -116,7 +117,6 @@ def main():
     print(f"conversions = {len(code)}")
     print(f"track_error_lsb = {measure.track_error_lsb(code, x):.4f}")
     print(f"int_cm_error_mv = {np.max(np.abs(common)) * 1e3:.3f}")
-    print(f"loop_c = {measure.loop_coefficient(x[:-1], code[:-1], vint[1:], vint[:-1]):.3f}")
     print(f"analog_power_uw = {power:.3f}")
     print(f"cpu_s = {cpu:.1f}")
     print(f"cpu_per_conversion_s = {cpu / ((record_end() - FIRST_EDGE) / CONVERSION):.1f}")

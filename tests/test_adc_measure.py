@@ -1,5 +1,3 @@
-import math
-
 import numpy as np
 import pytest
 
@@ -125,33 +123,6 @@ def test_static_error_in_percent_of_full_scale():
         abs(485.5 - (255.5 + 0.9 / measure.LSB)) / 512 * 100)
     with pytest.raises(measure.MeasureError):
         measure.static_error_pctfs([], 0.0)
-
-
-def simulate_loop(c, count=400, a=0.89, seed=3):
-    """A first-order loop: v[n+1] = a v[n] + b r[n], y = Q(x + kappa v)."""
-    rng = np.random.default_rng(seed)
-    kappa = -0.5
-    b = c / kappa
-    x = 0.8 * np.sin(2 * math.pi * 0.013 * np.arange(count))
-    v = np.zeros(count + 1)
-    code = np.zeros(count, dtype=int)
-    for n in range(count):
-        u = x[n] + kappa * v[n] + rng.normal(0, 1e-4)
-        code[n] = int(np.clip(np.floor(u / measure.LSB + 256), 0, 511))
-        y = (code[n] - 255.5) * measure.LSB
-        v[n + 1] = a * v[n] + b * (x[n] - y)
-    return x, code, v
-
-
-@pytest.mark.parametrize("c", [0.7, 1.0, 1.4])
-def test_loop_coefficient_recovers_c(c):
-    x, code, v = simulate_loop(c)
-    assert measure.loop_coefficient(x, code, v[1:], v[:-1]) == pytest.approx(c, rel=0.1)
-
-
-def test_loop_coefficient_needs_a_record():
-    with pytest.raises(measure.MeasureError):
-        measure.loop_coefficient([0.0], [256], [0.0], [0.0])
 
 
 def test_average_power():
