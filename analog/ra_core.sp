@@ -1,0 +1,161 @@
+* LOGIC GATES
+.subckt ra_inv a y vdd vss wn=0.3u wp=0.6u
+Xn y a vss vss sg13_lv_nmos w={wn} l=0.13u    ; minimum length has the least off-state leakage
+Xp y a vdd vdd sg13_lv_pmos w={wp} l=0.3u    ; L=0.3 cuts off-state leakage at fast
+.ends ra_inv
+
+.subckt ra_nor a b y vdd vss
+Xna y a vss vss sg13_lv_nmos w=0.3u l=0.13u
+Xnb y b vss vss sg13_lv_nmos w=0.3u l=0.13u
+Xpa mid a vdd vdd sg13_lv_pmos w=1u l=0.3u    ; wider for the series pair
+Xpb y b mid vdd sg13_lv_pmos w=1u l=0.3u
+.ends ra_nor
+
+.subckt ra_nand a b y vdd vss
+Xna y a mid vss sg13_lv_nmos w=0.6u l=0.13u    ; wider for the series pair
+Xnb mid b vss vss sg13_lv_nmos w=0.6u l=0.13u
+Xpa y a vdd vdd sg13_lv_pmos w=0.6u l=0.3u
+Xpb y b vdd vdd sg13_lv_pmos w=0.6u l=0.3u
+.ends ra_nand
+
+* RESIDUE AMPLIFIER
+.subckt ra_amp inp inn resp resn vcmt vb on on_b clamp vdd vss
+
+* input pair
+Xinp outn inp src vss sg13_lv_nmos w=8u l=0.5u ng=2    ; weak inversion near the bias core density, gm about 60 uS
+Xinn outp inn src vss sg13_lv_nmos w=8u l=0.5u ng=2    ; two fingers halve the drain junction on the output
+
+* tail
+Xtail tsw vb vss vss sg13_lv_nmos w=13.8u l=4u    ; 1.15 times the bias diode, long for matching
+* The switch sits on the drain: the tail keeps its channel while off, so V_B sees no kick.
+Xtsw src on tsw vss sg13_lv_nmos w=1u l=0.13u    ; under 10 mV drop at 5 uA
+
+* loads: diodes set the common mode, the cross pair sets the dc gain
+Xhead top on_b vdd vdd sg13_lv_pmos w=1u l=0.5u    ; L=0.5 for off-state leakage at fast
+Xdiop outp outp top vdd sg13_lv_pmos w=0.25u l=1u    ; small gate keeps the output light, Vsg about 0.7 V
+Xdion outn outn top vdd sg13_lv_pmos w=0.25u l=1u
+Xcrop outp outn top vdd sg13_lv_pmos w=0.33u l=1u    ; 1.32 times the diode cancels most of the output conductance
+Xcron outn outp top vdd sg13_lv_pmos w=0.33u l=1u
+
+* output switches
+Xsop_n outp on resp vss sg13_lv_nmos w=0.5u l=0.5u    ; L=0.5 still conducts at slow near 0.4 V
+Xsop_p outp on_b resp vdd sg13_lv_pmos w=0.5u l=0.13u    ; takes over at fast, where the common mode is high
+Xson_n outn on resn vss sg13_lv_nmos w=0.5u l=0.5u
+Xson_p outn on_b resn vdd sg13_lv_pmos w=0.5u l=0.13u
+
+* residue capacitor
+Xcres resp resn cap_cmim w=5.77u l=5.77u    ; 51 fF
+
+* reset and clamps
+* Switches on 0.6 V nodes use L=0.5: at slow a minimum-length NMOS is near 3.5 MOhm per um there.
+Xshort resp clamp resn vss sg13_lv_nmos w=0.5u l=0.5u    ; 90 kOhm at slow, a few ns on these nodes
+Xclrp resp clamp vcmt vss sg13_lv_nmos w=0.5u l=0.5u
+Xclrn resn clamp vcmt vss sg13_lv_nmos w=0.5u l=0.5u
+Xclop outp clamp vcmt vss sg13_lv_nmos w=0.5u l=0.5u
+Xclon outn clamp vcmt vss sg13_lv_nmos w=0.5u l=0.5u
+Xclsrc src clamp vcmt vss sg13_lv_nmos w=0.5u l=0.5u
+
+* wire loads
+Xwrp resp vss cparasitic c=5f
+Xwrn resn vss cparasitic c=5f
+Xwop outp vss cparasitic c=2f
+Xwon outn vss cparasitic c=2f
+Xwsrc src vss cparasitic c=2f
+.ends ra_amp
+
+* BIAS
+.subckt ra_bias vb en en_b hold hold_b vdd vss
+
+* constant-gm core, K = 8
+Xmn1 nb nb vss vss sg13_lv_nmos w=16u l=1u    ; weak inversion, 16 um2 against the offset of the pair
+Xmn2 n2 nb ns vss sg13_lv_nmos w=16u l=1u m=8    ; K = 8, ln K = 2.08
+Xres ns vss vss rppd w=0.5u l=85u    ; 44 kOhm sets 1.6 uA at typ
+Xmp1 nb pg vdd vdd sg13_lv_pmos w=1.4u l=2.8u    ; strong inversion, 4 um2 for the mirror
+Xmp2 pg pg vdd vdd sg13_lv_pmos w=1.4u l=2.8u
+
+* V_B branch, twice the core current
+Xmp3 vbp pg vdd vdd sg13_lv_pmos w=1.4u l=2.8u m=2
+Xmn3 vbp vbp vss vss sg13_lv_nmos w=12u l=4u    ; moderate inversion, its gm sets the settling of C_B
+
+* enable
+* The series switch blocks the subthreshold current of the long K-times device, about 1.4 uA
+* at fast and 105 C, while pg is held at vdd.
+Xoff pg en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+Xmn2en pg en n2 vss sg13_lv_nmos w=1u l=0.13u    ; minimum length for the lowest leakage
+
+* core start-up: inject into nb while the mirror carries no current
+Xcs stc pg vdd vdd sg13_lv_pmos w=1.4u l=2.8u    ; copy of the mirror
+Xcw stc en vss vss sg13_lv_nmos w=0.15u l=30u    ; about 0.6 uA: the kick stops near half the core current at slow
+Xcoff stc en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+Xkick nb stc vdd vdd sg13_lv_pmos w=1u l=0.5u    ; several uA into nb
+
+* fast charge of C_B: a follower lifts vbp until it nears V_B
+Xvs stv vbp vss vss sg13_lv_nmos w=3u l=4u    ; a quarter of the V_B diode
+Xvw stv en_b vdd vdd sg13_lv_pmos w=0.15u l=14u    ; about 0.4 uA: the follower lets go near 90 % of V_B
+Xvoff stv en_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+Xfast vdd stv vbp vss sg13_lv_nmos w=1u l=0.13u    ; tens of uA into C_B
+
+* hold switch
+Xhn vbp hold vb vss sg13_lv_nmos w=0.5u l=0.13u    ; minimum length: under 1 nA off at fast
+Xhp vbp hold_b vb vdd sg13_lv_pmos w=0.5u l=0.13u    ; cancels part of the channel charge at opening
+Xcb vb vss cap_cmim w=36.5u l=36.5u    ; 2.0 pF
+
+* wire loads
+Xwvb vb vss cparasitic c=10f
+Xwvbp vbp vss cparasitic c=5f
+Xwpg pg vss cparasitic c=5f
+.ends ra_bias
+
+* CLOCK-LOSS DETECTOR
+.subckt ra_clock_loss clk dead vdd vss
+Xi1 clk c1 vdd vss ra_inv wn=0.15u wp=0.3u    ; small: it switches on every clock edge
+Xi2 c1 c2 vdd vss ra_inv wn=0.15u wp=0.3u
+
+* clock stuck high
+Xhw hs vss vdd vdd sg13_lv_pmos w=0.15u l=80u    ; about 70 nA with a static gate, so no clock energy
+Xhs th c1 hs vdd sg13_lv_pmos w=0.15u l=0.13u
+Xhr th c1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+Xhc th vss cap_cmim w=8.5u l=8.5u    ; 110 fF: trips after 0.7 to 1.3 us
+Xhk th thb vdd vdd sg13_lv_pmos w=0.15u l=1u    ; keeper, weaker than the reset
+Xhi th thb vdd vss ra_inv
+
+* clock stuck low
+Xlw ls vss vdd vdd sg13_lv_pmos w=0.15u l=80u
+Xls tl c2 ls vdd sg13_lv_pmos w=0.15u l=0.13u
+Xlr tl c2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+Xlc tl vss cap_cmim w=8.5u l=8.5u
+Xlk tl tlb vdd vdd sg13_lv_pmos w=0.15u l=1u
+Xli tl tlb vdd vss ra_inv
+
+Xdead thb tlb dead vdd vss ra_nand
+.ends ra_clock_loss
+
+* TOP
+.subckt ra_core inp inn resp resn vcmt clk amp_en res_rst bias_en bias_hold vdd vss
+Xloss clk dead vdd vss ra_clock_loss
+Xdl1 dead dead_n vdd vss ra_inv
+Xdl2 dead_n dead_late vdd vss ra_inv
+
+Xai amp_en amp_n vdd vss ra_inv
+Xag amp_n dead amp_on vdd vss ra_nor
+Xab amp_on amp_on_b vdd vss ra_inv
+
+Xri res_rst rst_n vdd vss ra_inv
+Xrb rst_n clamp vdd vss ra_inv
+
+Xhi bias_hold hold_n vdd vss ra_inv
+Xhg hold_n dead hold_on vdd vss ra_nor
+Xhb hold_on hold_on_b vdd vss ra_inv
+
+Xbi bias_en ben_n vdd vss ra_inv
+Xbg ben_n dead_late bias_on vdd vss ra_nor
+Xbb bias_on bias_on_b vdd vss ra_inv
+
+Xamp inp inn resp resn vcmt vb amp_on amp_on_b clamp vdd vss ra_amp
+Xbias vb bias_on bias_on_b hold_on hold_on_b vdd vss ra_bias
+
+* wire loads
+Xwon amp_on vss cparasitic c=3f
+Xwonb amp_on_b vss cparasitic c=3f
+Xwcl clamp vss cparasitic c=3f
+.ends ra_core

@@ -1,0 +1,86 @@
+bias_start: V_B settling from zero current and an empty hold capacitor in one refresh
+
+.param tslot=62.5n t0=250n tr=100p rs=300 base=0.5
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vdb vddb 0 {vdd}
+Vcm vcmsrc 0 {0.6*vref}
+Rcm vcmsrc vcmt 100
+Xcmdec vcmt 0 cap_cmim w=81.6u l=81.6u
+
+* CLOCK AND PHASES
+* The clock runs through reset, so the clock-loss detector is released before the refresh.
+Vclk clks 0 PULSE(0 {vdd} 0 {tr} {tr} {tslot/2-tr} {tslot})
+Rclk clks clk {rs}
+Vamp amps 0 PULSE(0 {vdd} {t0+12*tslot} {tr} {tr} {tslot-tr} 1u)
+Ramp amps amp_en {rs}
+Vrr rrs 0 PULSE({vdd} 0 {t0+12*tslot} {tr} {tr} {2.5*tslot-tr} 1u)
+Rrr rrs res_rst {rs}
+Vsh shs 0 PULSE(0 {vdd} {t0+13.5*tslot} {tr} {tr} {tslot/2-tr} 1u)
+Rsh shs share {rs}
+Vben bens 0 PULSE(0 {vdd} {t0} {tr} {tr} {11*tslot-tr} 16u)
+Rben bens bias_en {rs}
+Vbh bhs 0 PULSE(0 {vdd} {t0+tslot/2} {tr} {tr} {10*tslot-tr} 16u)
+Rbh bhs bias_hold {rs}
+Vclr clrs 0 PWL(0 {vdd} {t0-tr} {vdd} {t0} 0)
+Rclr clrs int_clr {rs}
+Vst sts 0 PULSE(0 {vdd} {t0} {tr} {tr} {2*tslot-tr} 1u)
+Rst sts sample_top {rs}
+Vstb stbs 0 PULSE({vdd} 0 {t0} {tr} {tr} {2*tslot-tr} 1u)
+Rstb stbs sample_top_b {rs}
+
+* DAC TOP PLATES, held at V_CMT
+Vbot bot 0 {base}
+Xtopp inp bot cap_cmim w=25.8u l=25.8u
+Xtopn inn bot cap_cmim w=25.8u l=25.8u
+Xstpn inp sample_top vcmt 0 sg13_lv_nmos w=2u l=0.13u
+Xstpp inp sample_top_b vcmt vddb sg13_lv_pmos w=4u l=0.13u
+Xstnn inn sample_top vcmt 0 sg13_lv_nmos w=2u l=0.13u
+Xstnp inn sample_top_b vcmt vddb sg13_lv_pmos w=4u l=0.13u
+
+* DEVICE AND LOAD
+Xdut inp inn resp resn vcmt clk amp_en res_rst bias_en bias_hold vdd 0 ra_core
+Xint resp resn intp intn vcmt share res_rst int_clr vddb 0 integrator
+.ic v(xdut.vb)=0
+
+* Stand-in for the integrator cell until it lands: C_INT per side, share and clear switches.
+.subckt integrator resp resn intp intn vcmt share res_rst int_clr vdd vss
+Xi1n share_n share vss vss sg13_lv_nmos w=0.3u l=0.13u
+Xi1p share_n share vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+Xi2n share_p share_n vss vss sg13_lv_nmos w=0.3u l=0.13u
+Xi2p share_p share_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+Xi3n clr_n int_clr vss vss sg13_lv_nmos w=0.3u l=0.13u
+Xi3p clr_n int_clr vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+Xi4n clr_p clr_n vss vss sg13_lv_nmos w=0.3u l=0.13u
+Xi4p clr_p clr_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+Xspn resp share_p intp vss sg13_lv_nmos w=1u l=0.5u
+Xspp resp share_n intp vdd sg13_lv_pmos w=1u l=0.13u
+Xsnn resn share_p intn vss sg13_lv_nmos w=1u l=0.5u
+Xsnp resn share_n intn vdd sg13_lv_pmos w=1u l=0.13u
+Xclp intp clr_p vcmt vss sg13_lv_nmos w=1u l=0.5u
+Xcln intn clr_p vcmt vss sg13_lv_nmos w=1u l=0.5u
+Xcip intp vss cap_cmim w=23.1u l=23.1u
+Xcin intn vss cap_cmim w=23.1u l=23.1u
+.ends integrator
+
+.control
+save v(xdut.vb) i(vdd)
+tran 0.2n 0.95u
+
+let t0 = 250n
+let ts = 62.5n
+* settling is judged up to the opening of the hold switch
+let topen = t0 + 10.5*ts
+meas tran vfinal find v(xdut.vb) at=topen-0.5n
+let err = (time lt topen)*abs(v(xdut.vb) - vfinal)/vfinal
+meas tran tlast when err=0.001 cross=last
+meas tran vpeak max v(xdut.vb) from=t0 to=t0+10.5*ts
+let settle = 1e9*(tlast - t0)
+let overshoot = 100*(vpeak/vfinal - 1)
+
+echo "settle_ns = $&settle"
+echo "vb_v = $&vfinal"
+echo "overshoot_pct = $&overshoot"
+.endc
+.end

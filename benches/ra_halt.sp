@@ -1,0 +1,163 @@
+ra_halt: supply current of ra_core 2 us after the clock stops, six stop points
+
+.param tslot=62.5n tconv=1u t0=250n tr=100p rs=300
+.param tamp_hi={t0+tconv+12*tslot+5n} tamp_lo={t0+tconv+12.5*tslot+5n}
+.param tref_hi={t0+5*tslot+5n} tref_lo={t0+5.5*tslot+5n}
+.param tidle_hi={t0+tconv+15*tslot+5n} tidle_lo={t0+tconv+15.5*tslot+5n}
+
+* SUPPLIES
+Vdb vddb 0 {vdd}
+Vcm vcmsrc 0 {0.6*vref}
+Rcm vcmsrc vcmt 100
+Xcmdec vcmt 0 cap_cmim w=81.6u l=81.6u
+
+* FREE-RUNNING CLOCK AND PHASES
+Vclk clk 0 PULSE(0 {vdd} 0 {tr} {tr} {tslot/2-tr} {tslot})
+Vamp amp 0 PULSE(0 {vdd} {t0+12*tslot} {tr} {tr} {tslot-tr} {tconv})
+Vrr rr 0 PULSE({vdd} 0 {t0+12*tslot} {tr} {tr} {2.5*tslot-tr} {tconv})
+Vsh sh 0 PULSE(0 {vdd} {t0+13.5*tslot} {tr} {tr} {tslot/2-tr} {tconv})
+Vben ben 0 PULSE(0 {vdd} {t0} {tr} {tr} {11*tslot-tr} {16*tconv})
+Vbh bh 0 PULSE(0 {vdd} {t0+tslot/2} {tr} {tr} {10*tslot-tr} {16*tconv})
+Vclr clrs 0 PWL(0 {vdd} {t0-tr} {vdd} {t0} 0)
+Rclr clrs int_clr {rs}
+
+* STOP POINTS
+* Each point stops the clock at its own time and freezes every phase where the logic leaves it.
+.subckt halt_point clk amp rr sh ben bh int_clr vcmt vdd vddb vss
++ tstop=1u clkv=0 ampv=0 rrv=0 benv=0 bhv=0 vtop=0
+Bclk c 0 V = time < {tstop} ? v(clk) : {clkv}
+Bamp a 0 V = time < {tstop} ? v(amp) : {ampv}
+Brr r 0 V = time < {tstop} ? v(rr) : {rrv}
+Bsh s 0 V = time < {tstop} ? v(sh) : 0
+Bben e 0 V = time < {tstop} ? v(ben) : {benv}
+Bbh h 0 V = time < {tstop} ? v(bh) : {bhv}
+Rc c cd {rs}
+Ra a ad {rs}
+Rr r rd {rs}
+Rs s sd {rs}
+Re e ed {rs}
+Rh h hd {rs}
+Vtp tps 0 {0.6*vref+vtop/2}
+Vtn tns 0 {0.6*vref-vtop/2}
+Rtp tps inp 1meg
+Rtn tns inn 1meg
+Xtopp inp 0 cap_cmim w=25.8u l=25.8u
+Xtopn inn 0 cap_cmim w=25.8u l=25.8u
+Xdut inp inn resp resn vcmt cd ad rd ed hd vdd vss ra_core
+Xint resp resn intp intn vcmt sd rd int_clr vddb vss integrator
+.ends halt_point
+
+Vd1 vd1 0 {vdd}
+Vd2 vd2 0 {vdd}
+Vd3 vd3 0 {vdd}
+Vd4 vd4 0 {vdd}
+Vd5 vd5 0 {vdd}
+Vd6 vd6 0 {vdd}
+Xp1 clk amp rr sh ben bh int_clr vcmt vd1 vddb 0 halt_point tstop={tamp_hi} clkv={vdd} ampv={vdd} vtop=4m
+Xp2 clk amp rr sh ben bh int_clr vcmt vd2 vddb 0 halt_point tstop={tamp_lo} ampv={vdd} vtop=4m
+Xp3 clk amp rr sh ben bh int_clr vcmt vd3 vddb 0 halt_point tstop={tref_hi} clkv={vdd} rrv={vdd} benv={vdd} bhv={vdd} vtop=0.4
+Xp4 clk amp rr sh ben bh int_clr vcmt vd4 vddb 0 halt_point tstop={tref_lo} rrv={vdd} benv={vdd} bhv={vdd} vtop=0.4
+Xp5 clk amp rr sh ben bh int_clr vcmt vd5 vddb 0 halt_point tstop={tidle_hi} clkv={vdd} rrv={vdd}
+Xp6 clk amp rr sh ben bh int_clr vcmt vd6 vddb 0 halt_point tstop={tidle_lo} rrv={vdd}
+
+* Stand-in for the integrator cell until it lands: C_INT per side, share and clear switches.
+.subckt integrator resp resn intp intn vcmt share res_rst int_clr vdd vss
+Xi1n share_n share vss vss sg13_lv_nmos w=0.3u l=0.13u
+Xi1p share_n share vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+Xi2n share_p share_n vss vss sg13_lv_nmos w=0.3u l=0.13u
+Xi2p share_p share_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+Xi3n clr_n int_clr vss vss sg13_lv_nmos w=0.3u l=0.13u
+Xi3p clr_n int_clr vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+Xi4n clr_p clr_n vss vss sg13_lv_nmos w=0.3u l=0.13u
+Xi4p clr_p clr_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+Xspn resp share_p intp vss sg13_lv_nmos w=1u l=0.5u
+Xspp resp share_n intp vdd sg13_lv_pmos w=1u l=0.13u
+Xsnn resn share_p intn vss sg13_lv_nmos w=1u l=0.5u
+Xsnp resn share_n intn vdd sg13_lv_pmos w=1u l=0.13u
+Xclp intp clr_p vcmt vss sg13_lv_nmos w=1u l=0.5u
+Xcln intn clr_p vcmt vss sg13_lv_nmos w=1u l=0.5u
+Xcip intp vss cap_cmim w=23.1u l=23.1u
+Xcin intn vss cap_cmim w=23.1u l=23.1u
+.ends integrator
+
+.control
+save v(vd1) i(vd1) i(vd2) i(vd3) i(vd4) i(vd5) i(vd6)
+save v(xp1.xdut.dead) v(xp2.xdut.dead) v(xp3.xdut.dead) v(xp4.xdut.dead) v(xp5.xdut.dead) v(xp6.xdut.dead)
+tran 0.5n 4.4u
+
+let t0 = 250n
+let ts = 62.5n
+let tc = 1u
+let stops = vector(6)
+let stops[0] = t0 + tc + 12*ts + 5n
+let stops[1] = t0 + tc + 12.5*ts + 5n
+let stops[2] = t0 + 5*ts + 5n
+let stops[3] = t0 + 5.5*ts + 5n
+let stops[4] = t0 + tc + 15*ts + 5n
+let stops[5] = t0 + tc + 15.5*ts + 5n
+let half = 0.5*v(vd1)[0]
+
+* current averaged over 100 ns from 2 us after each stop
+let s = stops[0]
+meas tran q1 integ i(vd1) from=s+2u to=s+2.1u
+meas tran trip1 when v(xp1.xdut.dead)=half rise=last
+let s = stops[1]
+meas tran q2 integ i(vd2) from=s+2u to=s+2.1u
+meas tran trip2 when v(xp2.xdut.dead)=half rise=last
+let s = stops[2]
+meas tran q3 integ i(vd3) from=s+2u to=s+2.1u
+meas tran trip3 when v(xp3.xdut.dead)=half rise=last
+let s = stops[3]
+meas tran q4 integ i(vd4) from=s+2u to=s+2.1u
+meas tran trip4 when v(xp4.xdut.dead)=half rise=last
+let s = stops[4]
+meas tran q5 integ i(vd5) from=s+2u to=s+2.1u
+meas tran trip5 when v(xp5.xdut.dead)=half rise=last
+let s = stops[5]
+meas tran q6 integ i(vd6) from=s+2u to=s+2.1u
+meas tran trip6 when v(xp6.xdut.dead)=half rise=last
+
+let n1 = -1e9*q1/100n
+let n2 = -1e9*q2/100n
+let n3 = -1e9*q3/100n
+let n4 = -1e9*q4/100n
+let n5 = -1e9*q5/100n
+let n6 = -1e9*q6/100n
+let worst = n1
+if n2 > worst
+  let worst = n2
+end
+if n3 > worst
+  let worst = n3
+end
+if n4 > worst
+  let worst = n4
+end
+if n5 > worst
+  let worst = n5
+end
+if n6 > worst
+  let worst = n6
+end
+let d1 = 1e9*(trip1 - stops[0])
+let d2 = 1e9*(trip2 - stops[1])
+let d3 = 1e9*(trip3 - stops[2])
+let d4 = 1e9*(trip4 - stops[3])
+let d5 = 1e9*(trip5 - stops[4])
+let d6 = 1e9*(trip6 - stops[5])
+
+echo "idle_na = $&worst"
+echo "idle_amp_high_na = $&n1"
+echo "idle_amp_low_na = $&n2"
+echo "idle_refresh_high_na = $&n3"
+echo "idle_refresh_low_na = $&n4"
+echo "idle_between_high_na = $&n5"
+echo "idle_between_low_na = $&n6"
+echo "trip_amp_high_ns = $&d1"
+echo "trip_amp_low_ns = $&d2"
+echo "trip_refresh_high_ns = $&d3"
+echo "trip_refresh_low_ns = $&d4"
+echo "trip_between_high_ns = $&d5"
+echo "trip_between_low_ns = $&d6"
+.endc
+.end
