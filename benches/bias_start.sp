@@ -34,9 +34,9 @@ Rstb stbs sample_top_b {rs}
 Vbot bot 0 {base}
 Xtopp inp bot cap_cmim w=25.8u l=25.8u
 Xtopn inn bot cap_cmim w=25.8u l=25.8u
-Xstpn inp sample_top vcmt 0 sg13_lv_nmos w=2u l=0.13u
+Xstpn inp sample_top vcmt 0 sg13_lv_nmos w=0.5u l=0.13u
 Xstpp inp sample_top_b vcmt vddb sg13_lv_pmos w=4u l=0.13u
-Xstnn inn sample_top vcmt 0 sg13_lv_nmos w=2u l=0.13u
+Xstnn inn sample_top vcmt 0 sg13_lv_nmos w=0.5u l=0.13u
 Xstnp inn sample_top_b vcmt vddb sg13_lv_pmos w=4u l=0.13u
 
 * DEVICE AND LOAD
@@ -44,43 +44,19 @@ Xdut inp inn resp resn vcmt clk amp_en res_rst bias_en bias_hold vdd 0 ra_core
 Xint resp resn intp intn vcmt share res_rst int_clr vddb 0 integrator
 .ic v(xdut.vb)=0
 
-* Stand-in for the integrator cell until it lands: C_INT per side, share and clear switches.
-.subckt integrator resp resn intp intn vcmt share res_rst int_clr vdd vss
-Xi1n share_n share vss vss sg13_lv_nmos w=0.3u l=0.13u
-Xi1p share_n share vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-Xi2n share_p share_n vss vss sg13_lv_nmos w=0.3u l=0.13u
-Xi2p share_p share_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-Xi3n clr_n int_clr vss vss sg13_lv_nmos w=0.3u l=0.13u
-Xi3p clr_n int_clr vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-Xi4n clr_p clr_n vss vss sg13_lv_nmos w=0.3u l=0.13u
-Xi4p clr_p clr_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-Xspn resp share_p intp vss sg13_lv_nmos w=1u l=0.5u
-Xspp resp share_n intp vdd sg13_lv_pmos w=1u l=0.13u
-Xsnn resn share_p intn vss sg13_lv_nmos w=1u l=0.5u
-Xsnp resn share_n intn vdd sg13_lv_pmos w=1u l=0.13u
-Xclp intp clr_p vcmt vss sg13_lv_nmos w=1u l=0.5u
-Xcln intn clr_p vcmt vss sg13_lv_nmos w=1u l=0.5u
-Xcip intp vss cap_cmim w=23.1u l=23.1u
-Xcin intn vss cap_cmim w=23.1u l=23.1u
-.ends integrator
 
 .control
 save v(xdut.vb) i(vdd)
 tran 0.2n 0.95u
 
+* Settling is judged by benches/ra_post.py up to the opening of the hold switch.
 let t0 = 250n
-let ts = 62.5n
-* settling is judged up to the opening of the hold switch
-let topen = t0 + 10.5*ts
-meas tran vfinal find v(xdut.vb) at=topen-0.5n
-let err = (time lt topen)*abs(v(xdut.vb) - vfinal)/vfinal
-meas tran tlast when err=0.001 cross=last
-meas tran vpeak max v(xdut.vb) from=t0 to=t0+10.5*ts
-let settle = 1e9*(tlast - t0)
-let overshoot = 100*(vpeak/vfinal - 1)
+let hold_open = t0 + 10.5*62.5n
+echo "t0 $&t0" > times.txt
+echo "hold_open $&hold_open" >> times.txt
 
-echo "settle_ns = $&settle"
-echo "vb_v = $&vfinal"
-echo "overshoot_pct = $&overshoot"
+set wr_singlescale
+set wr_vecnames
+wrdata bias_start.txt v(xdut.vb)
 .endc
 .end

@@ -60,9 +60,9 @@ Xwtp inp 0 cparasitic c=20f
 Xwtn inn 0 cparasitic c=20f
 
 * top plates to V_CMT during sample_top
-Xstpn inp sample_top vcmt 0 sg13_lv_nmos w=2u l=0.13u
+Xstpn inp sample_top vcmt 0 sg13_lv_nmos w=0.5u l=0.13u
 Xstpp inp sample_top_b vcmt vddb sg13_lv_pmos w=4u l=0.13u
-Xstnn inn sample_top vcmt 0 sg13_lv_nmos w=2u l=0.13u
+Xstnn inn sample_top vcmt 0 sg13_lv_nmos w=0.5u l=0.13u
 Xstnp inn sample_top_b vcmt vddb sg13_lv_pmos w=4u l=0.13u
 
 * DEVICE AND LOAD
@@ -90,67 +90,23 @@ Xcin intn vss cap_cmim w=23.1u l=23.1u
 .ends integrator
 
 .control
-save v(inp) v(inn) v(resp) v(resn) v(xdut.vb) v(vdd) i(vdd)
+save v(inp) v(inn) v(resp) v(resn) v(xdut.vb) i(vdd)
 tran 0.5n 16.2u
 
+* Sampling times, read by benches/ra_post.py: residue late in slot 11, output in slot 13 before share.
 let t0 = 250n
 let ts = 62.5n
-let tc = 1u
-let tin = 11.95*ts
-let tout = 13.4*ts
-let din = v(inp) - v(inn)
-let dout = v(resp) - v(resn)
-let cm = 0.5*(v(resp) + v(resn))
+echo "t0 $&t0" > times.txt
+echo "conversion 1e-6" >> times.txt
+let sample_in = 11.95*ts
+let sample_out = 13.4*ts
+echo "sample_in $&sample_in" >> times.txt
+echo "sample_out $&sample_out" >> times.txt
+let hold_open = t0 + 10.5*ts
+echo "hold_open $&hold_open" >> times.txt
 
-* refresh conversion (0), the next (1) and the zero point (2)
-meas tran in0 find din at=t0+tin
-meas tran out0 find dout at=t0+tout
-meas tran in1 find din at=t0+tc+tin
-meas tran out1 find dout at=t0+tc+tout
-meas tran in2 find din at=t0+2*tc+tin
-meas tran out2 find dout at=t0+2*tc+tout
-let g0 = (out0 - out2)/(in0 - in2)
-let g1 = (out1 - out2)/(in1 - in2)
-let refresh_gain = 100*(g0/g1 - 1)
-
-* zero residue after swings of both signs (12, 13)
-meas tran in12 find din at=t0+12*tc+tin
-meas tran out12 find dout at=t0+12*tc+tout
-meas tran in13 find din at=t0+13*tc+tin
-meas tran out13 find dout at=t0+13*tc+tout
-let swing_diff = 1000*abs(out12 - out13)
-let swing_in = 1e6*(in12 - in13)
-
-* last two conversions before the next refresh (14, 15)
-meas tran in14 find din at=t0+14*tc+tin
-meas tran out14 find dout at=t0+14*tc+tout
-meas tran in15 find din at=t0+15*tc+tin
-meas tran out15 find dout at=t0+15*tc+tout
-let gain = (out14 - out15)/(in14 - in15)
-let offset = 1000*0.5*(out14 + out15)
-meas tran cm15 find cm at=t0+15*tc+tout
-
-* hold step and droop of V_B
-meas tran vbhold find v(xdut.vb) at=t0+10.5*ts-0.5n
-meas tran vbopen find v(xdut.vb) at=t0+10.5*ts+25n
-meas tran vblast find v(xdut.vb) at=t0+15*tc+12*ts
-let vb_step = 1000*(vbopen - vbhold)
-let vb_droop = 1000*(vbopen - vblast)
-
-* supply energy per conversion over one refresh period
-let pdd = -v(vdd)*i(vdd)
-meas tran edd integ pdd from=t0 to=t0+16*tc
-let energy = 1e12*edd/16
-
-echo "gain = $&gain"
-echo "energy_pj = $&energy"
-echo "swing_diff_mv = $&swing_diff"
-echo "vb_step_mv = $&vb_step"
-echo "refresh_gain_pct = $&refresh_gain"
-echo "swing_input_uv = $&swing_in"
-echo "offset_mv = $&offset"
-echo "out_cm_v = $&cm15"
-echo "vb_v = $&vbhold"
-echo "vb_droop_mv = $&vb_droop"
+set wr_singlescale
+set wr_vecnames
+wrdata ra_gain.txt v(inp) v(inn) v(resp) v(resn) v(xdut.vb) i(vdd)
 .endc
 .end

@@ -97,48 +97,30 @@ let stops[4] = t0 + tc + 15*ts + 5n
 let stops[5] = t0 + tc + 15.5*ts + 5n
 let half = 0.5*v(vd1)[0]
 
-* current averaged over 100 ns from 2 us after each stop
-let s = stops[0]
-meas tran q1 integ i(vd1) from=s+2u to=s+2.1u
-meas tran trip1 when v(xp1.xdut.dead)=half rise=last
-let s = stops[1]
-meas tran q2 integ i(vd2) from=s+2u to=s+2.1u
-meas tran trip2 when v(xp2.xdut.dead)=half rise=last
-let s = stops[2]
-meas tran q3 integ i(vd3) from=s+2u to=s+2.1u
-meas tran trip3 when v(xp3.xdut.dead)=half rise=last
-let s = stops[3]
-meas tran q4 integ i(vd4) from=s+2u to=s+2.1u
-meas tran trip4 when v(xp4.xdut.dead)=half rise=last
-let s = stops[4]
-meas tran q5 integ i(vd5) from=s+2u to=s+2.1u
-meas tran trip5 when v(xp5.xdut.dead)=half rise=last
-let s = stops[5]
-meas tran q6 integ i(vd6) from=s+2u to=s+2.1u
-meas tran trip6 when v(xp6.xdut.dead)=half rise=last
+* Stop times for benches/ra_post.py, which averages each current over 100 ns from 2 us after its stop.
+let stop1 = stops[0]
+let stop2 = stops[1]
+let stop3 = stops[2]
+let stop4 = stops[3]
+let stop5 = stops[4]
+let stop6 = stops[5]
+echo "stop_amp_high $&stop1" > times.txt
+echo "stop_amp_low $&stop2" >> times.txt
+echo "stop_refresh_high $&stop3" >> times.txt
+echo "stop_refresh_low $&stop4" >> times.txt
+echo "stop_between_high $&stop5" >> times.txt
+echo "stop_between_low $&stop6" >> times.txt
+set wr_singlescale
+set wr_vecnames
+wrdata ra_halt.txt i(vd1) i(vd2) i(vd3) i(vd4) i(vd5) i(vd6)
 
-let n1 = -1e9*q1/100n
-let n2 = -1e9*q2/100n
-let n3 = -1e9*q3/100n
-let n4 = -1e9*q4/100n
-let n5 = -1e9*q5/100n
-let n6 = -1e9*q6/100n
-let worst = n1
-if n2 > worst
-  let worst = n2
-end
-if n3 > worst
-  let worst = n3
-end
-if n4 > worst
-  let worst = n4
-end
-if n5 > worst
-  let worst = n5
-end
-if n6 > worst
-  let worst = n6
-end
+* Clock-loss trip times
+meas tran trip1 when v(xp1.xdut.dead)=half rise=last
+meas tran trip2 when v(xp2.xdut.dead)=half rise=last
+meas tran trip3 when v(xp3.xdut.dead)=half rise=last
+meas tran trip4 when v(xp4.xdut.dead)=half rise=last
+meas tran trip5 when v(xp5.xdut.dead)=half rise=last
+meas tran trip6 when v(xp6.xdut.dead)=half rise=last
 let d1 = 1e9*(trip1 - stops[0])
 let d2 = 1e9*(trip2 - stops[1])
 let d3 = 1e9*(trip3 - stops[2])
@@ -146,13 +128,6 @@ let d4 = 1e9*(trip4 - stops[3])
 let d5 = 1e9*(trip5 - stops[4])
 let d6 = 1e9*(trip6 - stops[5])
 
-echo "idle_na = $&worst"
-echo "idle_amp_high_na = $&n1"
-echo "idle_amp_low_na = $&n2"
-echo "idle_refresh_high_na = $&n3"
-echo "idle_refresh_low_na = $&n4"
-echo "idle_between_high_na = $&n5"
-echo "idle_between_low_na = $&n6"
 echo "trip_amp_high_ns = $&d1"
 echo "trip_amp_low_ns = $&d2"
 echo "trip_refresh_high_ns = $&d3"
