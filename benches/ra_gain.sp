@@ -91,7 +91,7 @@ Xcin intn vss cap_cmim w=23.1u l=23.1u
 
 .control
 save v(inp) v(inn) v(resp) v(resn) v(xdut.vb) i(vdd)
-tran 0.5n 16.2u
+tran 0.5n 16.3u
 
 * Sampling times, read by benches/ra_post.py: residue late in slot 11, output in slot 13 before share.
 let t0 = 250n
