@@ -20,7 +20,7 @@ signoff: rtl
 
 converter: rtl
 	signoff sim signoff/adc.toml converter --corner typ
-	python3 benches/plot_codes.py build/signoff/adc.sim.converter/spec/converter/typ doc/converter_typ.png "Whole converter on transistors (schematic), typ, 18 conversions"
+	python3 benches/plot_codes.py build/signoff/adc.sim.converter/spec/converter/typ doc/converter_typ.png "Whole converter on transistors (schematic), typ, 16 valid codes"
 
 clean:
 	rm -rf $(BUILD)

@@ -20,7 +20,43 @@ second input pair in the next conversion. This gives NTF(z) = (1 − a·z⁻¹)/
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one sign-off run, `signoff run signoff/adc.toml` inside `.ci/run` on a clean clone, on the
+schematic (hand-written SPICE with estimated wire loads, no layout extracted yet) at the three sign-off corners: typ (tt,
+1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 105 C, bcs passives). Nothing here comes from the
+model or from an extracted layout, because neither exists yet.
+
+| Row (specification) | Limit | typ | slow | fast | Bench |
+|---|---|---|---|---|---|
+| Whole ADC on transistors, worst code against the sampled input | ≤ 4 LSB | 0.88 | 1.26 | 0.90 | `converter` |
+| Mean of 16 codes against ideal at -0.9, 0, +0.9 FS (worst level) | ≤ 0.4 %FS | 0.020 | 0.020 | 0.005 | `adc_static` |
+| RA gain just before a bias refresh | 13 to 24 | 18.71 | 18.31 | 17.50 | `ra_gain` |
+| RA gain, 30 mismatch samples at slow (least to greatest) | 13 to 24 | | 16.60 to 19.94 | | `ra_gain` |
+| RA and bias energy per conversion | ≤ 1.5 pJ at typ | 1.13 | | | `ra_gain` |
+| RA and bias current with clocks halted (worst of six stop points) | ≤ 100 nA at fast | | | 41.1 | `ra_halt` |
+| Bias settling to 0.1 % from zero | ≤ 500 ns | 307 | 204 | 279 | `bias_start` |
+| Whole-ADC power | ≤ 40 µW at typ | not measured: the logic's routed power is not built | | | |
+| SNDR on the model, and model against transistors | ≥ 70 dB, ≤ 15 % | not measured: the model is not built | | | |
+
+![Code against input at typ](doc/converter_typ.png)
+
+The plot is the `converter` record at typ from the same run (schematic), drawn by `benches/plot_codes.py`.
+
+| Own figure | Target | typ | slow | fast | Bench |
+|---|---|---|---|---|---|
+| Analog and reference power of the whole converter (logic excluded) | | 5.79 µW | 4.86 µW | 7.50 µW | `converter` |
+| Integrator common mode against V_CMT, sine record | ≤ 10 mV | 2.7 | 1.1 | 5.0 | `converter` |
+| Comparator decision for 1 mV | ≤ 15 ns | 3.2 | 5.5 | 2.4 | `comparator` |
+| Comparator input noise, estimate from .noise | ≤ 300 µV | 184 | 141 | 239 | `comparator` |
+| k = gm_aux/gm_main at V_CMT (at V_CMT − 30 mV, + 30 mV) | about 0.53 | 0.55 (0.33, 0.88) | 0.56 (0.28, 1.02) | 0.55 (0.36, 0.80) | `comparator` |
+| Integrator pole a, restore loss included (share ratio 0.889) | about 0.89 | 0.878 | 0.882 | 0.878 | `integrator` |
+| Top-plate attenuation alpha | | 0.962 | 0.963 | 0.960 | `dac` |
+| Sampler on-resistance, 0 to 1 V | ≤ 500 Ω | 172 | 300 | 145 | `sampler` |
+
+From the block figures, c = alpha k G (1 − a), with a the share ratio (0.889), is 1.11 at typ, 1.10 at slow and 1.02 at fast, inside the 0.6 to 1.6 that the loop
+needs. The common-mode sensitivity of k is large (about ±20 % per 10 mV), so the integrator's common-mode hold matters.
+
+The whole converter costs CPU_TYP s of CPU per conversion at typ (CPU_SLOW at slow) with ngspice's default relative tolerance,
+measured by the `converter` bench in the same run. The run took CI_MINUTES minutes of wall time on 8 cores.
 
 ## Blocks
 

@@ -57,7 +57,9 @@ a refresh.
 
 ## Results
 
-Schematic with estimated wire loads, integrator replaced by a stand-in of kit devices (0.8 pF per side, share and clear switches).
+These figures were taken while the block was designed, on the schematic with estimated wire loads and with a stand-in of kit
+devices in place of the integrator (0.8 pF per side, share and clear switches). The sign-off figures with the real integrator
+are in the README.
 
 | Figure | typ | slow | fast | Row |
 |---|---|---|---|---|
@@ -87,7 +89,5 @@ depends on the top-plate capacitance (about 1 pF per side here) and the converte
 
 ## Not yet done
 
-- The integrator is a stand-in until its cell lands. Each bench carries the stand-in, which signoff drops once analog/integrator.sp
-  exists, but signoff refuses to simulate the benches while that file is missing.
 - The crossings outside the corners, the .noise estimate of the amplifier and the layout have not been run.
 - The energy at fast (1.76 pJ) is above 1.5 pJ. The row binds at typ only.
