@@ -23,7 +23,8 @@ Serious findings
      - Only differential charge reaches C_INT, whose common mode is held at V_CMT within 10 mV. k is measured at the corner
        and the model takes the measured value. c must stay within 0.6 to 1.6.
      - ``comparator`` bench: ``k``, ``k_low`` and ``k_high`` at V_CMT and V_CMT ± 30 mV. ``integrator`` bench:
-       ``cm_error_mv``. ``converter`` bench: ``int_cm_error_mv`` and ``loop_c`` on transistors. The model is not built yet.
+       ``cm_error_mv``. ``converter`` bench: ``int_cm_error_mv`` on transistors (own row, at most 10 mV). The model is not
+       built yet.
    * - R2
      - C_RES floats during the comparisons, and the ±0.45 V top-plate swings leave 1 to 2 fC on it with the input's sign
        (HD3 near -71 dBc).
@@ -73,7 +74,9 @@ Minor findings
        residue check are not built yet.
    * - M2
      - c = alpha k G (1 - a) is budgeted within 0.6 to 1.6, and the shaped quantization line is 84 ± 3 dB.
-     - ``converter`` prints ``loop_c`` fitted from its record, a rough estimate from 16 conversions.
+     - c is computed from the block figures (alpha from ``dac``, k from ``comparator``, G from ``ra_gain``, the share ratio
+       from ``integrator``) and kept in the README. A fit from the 16-conversion transistor record was tried and dropped,
+       because 16 conversions cannot separate c from the quantization error. The model will carry c.
    * - M3
      - The ideal transfer is input = (code - 255.5) × LSB.
      - ``benches/adc_measure.py`` and its tests, used by ``adc_static`` and ``converter``.
