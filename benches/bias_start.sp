@@ -25,18 +25,19 @@ Vbh bhs 0 PULSE(0 {vdd} {t0+tslot/2} {tr} {tr} {10*tslot-tr} 16u)
 Rbh bhs bias_hold {rs}
 Vclr clrs 0 PWL(0 {vdd} {t0-tr} {vdd} {t0} 0)
 Rclr clrs int_clr {rs}
-Vst sts 0 PULSE(0 {vdd} {t0} {tr} {tr} {2*tslot-tr} 1u)
+* sample_top is also high through reset, so the top plates start at V_CMT
+Vst sts 0 PULSE({vdd} 0 {t0+2*tslot} {tr} {tr} {1u-2*tslot-tr} 1u)
 Rst sts sample_top {rs}
-Vstb stbs 0 PULSE({vdd} 0 {t0} {tr} {tr} {2*tslot-tr} 1u)
+Vstb stbs 0 PULSE(0 {vdd} {t0+2*tslot} {tr} {tr} {1u-2*tslot-tr} 1u)
 Rstb stbs sample_top_b {rs}
 
 * DAC TOP PLATES, held at V_CMT
 Vbot bot 0 {base}
 Xtopp inp bot cap_cmim w=25.8u l=25.8u
 Xtopn inn bot cap_cmim w=25.8u l=25.8u
-Xstpn inp sample_top vcmt 0 sg13_lv_nmos w=2u l=0.13u
+Xstpn inp sample_top vcmt 0 sg13_lv_nmos w=0.5u l=0.13u
 Xstpp inp sample_top_b vcmt vddb sg13_lv_pmos w=4u l=0.13u
-Xstnn inn sample_top vcmt 0 sg13_lv_nmos w=2u l=0.13u
+Xstnn inn sample_top vcmt 0 sg13_lv_nmos w=0.5u l=0.13u
 Xstnp inn sample_top_b vcmt vddb sg13_lv_pmos w=4u l=0.13u
 
 * DEVICE AND LOAD

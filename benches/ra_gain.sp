@@ -25,9 +25,10 @@ Vbh bhs 0 PULSE(0 {vdd} {t0+tslot/2} {tr} {tr} {10*tslot-tr} {16*tconv})
 Rbh bhs bias_hold {rs}
 Vclr clrs 0 PWL(0 {vdd} {t0-tr} {vdd} {t0} 0)
 Rclr clrs int_clr {rs}
-Vst sts 0 PULSE(0 {vdd} {t0} {tr} {tr} {2*tslot-tr} {tconv})
+* sample_top is also high through reset, so the top plates start at V_CMT
+Vst sts 0 PULSE({vdd} 0 {t0+2*tslot} {tr} {tr} {tconv-2*tslot-tr} {tconv})
 Rst sts sample_top {rs}
-Vstb stbs 0 PULSE({vdd} 0 {t0} {tr} {tr} {2*tslot-tr} {tconv})
+Vstb stbs 0 PULSE(0 {vdd} {t0+2*tslot} {tr} {tr} {tconv-2*tslot-tr} {tconv})
 Rstb stbs sample_top_b {rs}
 
 * DAC TOP PLATES
@@ -41,7 +42,9 @@ Vpat pat 0 PWL(0 0 {2.5*tslot} 0 {2.5*tslot+0.2n} 0.89 {3.5*tslot} 0.89 {3.5*tsl
 + {tconv} 0) r=0 td={t0}
 Rpat pat 0 1meg
 
-* swing sign and residue of each conversion (0 is the refresh)
+* swing sign and residue of each conversion
+* 0 (the refresh) and 1 fire +r, 2 fires zero, 12 and 13 fire zero after swings of opposite sign,
+* 14 and 15 fire +r and -r just before the next refresh. The rest fire zero.
 Vsgn swing 0 PWL(0 1 {t0+13*tconv} 1 {t0+13*tconv+0.2n} -1 {t0+14*tconv} -1 {t0+14*tconv+0.2n} 1)
 Rsgn swing 0 1meg
 Vres res 0 PWL(0 0
@@ -60,9 +63,9 @@ Xwtp inp 0 cparasitic c=20f
 Xwtn inn 0 cparasitic c=20f
 
 * top plates to V_CMT during sample_top
-Xstpn inp sample_top vcmt 0 sg13_lv_nmos w=2u l=0.13u
+Xstpn inp sample_top vcmt 0 sg13_lv_nmos w=0.5u l=0.13u
 Xstpp inp sample_top_b vcmt vddb sg13_lv_pmos w=4u l=0.13u
-Xstnn inn sample_top vcmt 0 sg13_lv_nmos w=2u l=0.13u
+Xstnn inn sample_top vcmt 0 sg13_lv_nmos w=0.5u l=0.13u
 Xstnp inn sample_top_b vcmt vddb sg13_lv_pmos w=4u l=0.13u
 
 * DEVICE AND LOAD

@@ -14,4 +14,4 @@ Three versions of the bias missed or nearly missed the 500 ns settling row in `b
 The core start-up now senses the mirror current with a copy of the PMOS mirror and injects into the diode node only while that copy
 carries less than about 0.6 uA. C_B is charged by a follower that lets go near 90 % of V_B, sized so that its pull-up stays well
 below what the sense device sinks at V_B at every corner. The V_B diode was widened to 12 um x 4 um for more gm. Settling is
-307 ns at typ, 204 ns at slow and 279 ns at fast.
+307 ns at typ, 201 ns at slow and 279 ns at fast.

@@ -13,7 +13,7 @@ The RA's internal nodes were left where the comparisons had pushed them, and C_R
 ## Fix
 Every switch that works near 0.6 V now uses L = 0.5 um, whose threshold is about 0.2 V lower in this kit (45 kOhm per um at slow).
 The output transmission gates got the same NMOS, with the minimum-length PMOS kept for the fast corner where the output common mode
-is high. The off state is unaffected, because these gates sit 0.6 V below their channel when open. The swing memory is now 0.01 mV
+is high. The off state is unaffected, because these gates sit 0.6 V below their channel when open. The swing memory is now below 0.01 mV
 at slow.
 
 The testbench's own top-plate switch had the same weakness; it is now a transmission gate with a 4 um PMOS.

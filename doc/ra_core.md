@@ -1,0 +1,99 @@
+# Residue amplifier core
+
+`ra_core` (analog/ra_core.sp) holds the duty-cycled open-loop residue amplifier, its constant-gm bias held on a 2 pF capacitor, and a
+clock-loss detector. It follows the duty-cycled amplifier and bias of "Noise-Shaping SAR ADCs: From Discrete Time to Continuous
+Time", Section 2.1: an integrating stage with a dc gain of a few tens, switched off well before it settles, whose bias runs only in
+one conversion out of sixteen.
+
+## Amplifier
+
+An NMOS pair (8 um x 0.5 um, two fingers) takes the DAC top plates directly. Its tail is a 1.15 times copy of the bias diode, with
+the enable switch on the tail's drain so that the mirror gate on C_B sees no charge kick when the amplifier starts. The loads are a
+diode-connected PMOS in parallel with a 1.32 times wider cross-coupled PMOS. The diode sets the output common mode and the cross
+pair cancels most of the output conductance, which the short input devices would otherwise set near 20. A PMOS header removes the
+supply from the loads while `amp_en` is low.
+
+The outputs reach the single floating C_RES (cap_cmim, 5.77 um square, 51 fF) through transmission gates that are closed only while
+`amp_en` is high. In one 62.5 ns slot the stage integrates its tail current imbalance onto C_RES and the output parasitics, and the
+finite dc gain compresses the result. While `res_rst` is high, C_RES is shorted and both plates, both drains and the tail node are
+clamped to V_CMT, so the top-plate swings of the comparisons leave nothing behind. With `amp_en` and `res_rst` both low, resp and resn
+are high impedance.
+
+Every switch that works near 0.6 V uses L = 0.5 um, because a minimum-length NMOS barely conducts there at slow (see
+doc/notes/ra_core-slow-switches.md).
+
+## Bias
+
+A beta multiplier with K = 8 and a 44 kOhm rppd resistor sets about 1.6 uA at typ, with the diode at the current density of the
+input pair, so gm follows 1/R and the gain follows T/(R C). A PMOS mirror feeds twice that current into a 12 um x 4 um diode whose
+gate voltage is V_B. A transmission gate, closed while `bias_hold` is high, samples V_B onto C_B (cap_cmim, 2.0 pF), which drives the
+tail. `bias_hold` opens half a clock before `bias_en` stops the bias, so the hold step stays below 0.11 mV.
+
+The core start-up injects current into the diode node while a copy of the mirror carries less than about 0.6 uA. A source follower
+charges C_B directly until V_B reaches about 90 % of its final value and then lets go, so an empty C_B settles in about 300 ns. When
+disabled, the mirror gate is pulled to vdd and a series switch blocks the leakage of the long K-times device.
+
+## Clock-loss detector
+
+Two timers watch the buffered clock: one charges a 110 fF capacitor from a 70 nA long-channel PMOS while the clock is high and is
+reset while it is low, and the other does the opposite. If either timer crosses its inverter threshold, a keeper latches it high and
+`dead` rises. `dead` gates `amp_en` and `bias_hold` directly and `bias_en` two gates later, so the hold switch opens first. Once
+tripped, every node sits at a rail and the core draws only leakage. After a trip V_B is not trusted, and the next conversion must be
+a refresh.
+
+## Ports
+
+| Port | Dir | Description |
+|---|---|---|
+| inp, inn | in | DAC top plates (vtopp, vtopn), common mode 0.6 V |
+| resp, resn | out | plates of C_RES, high impedance while `amp_en` and `res_rst` are low |
+| vcmt | in | V_CMT from the DAC, used only by the clamps |
+| clk | in | 16 MHz clock, watched by the clock-loss detector |
+| amp_en | in | amplifier on, slot 12 |
+| res_rst | in | C_RES reset and clamps |
+| bias_en | in | bias on, slots 0 to 10 of a refresh conversion |
+| bias_hold | in | hold switch closed, falling edge in slot 0 to falling edge in slot 10 of a refresh conversion |
+| vdd, vss | supply | 1.2 V |
+
+## Results
+
+Schematic with estimated wire loads, integrator replaced by a stand-in of kit devices (0.8 pF per side, share and clear switches).
+
+| Figure | typ | slow | fast | Row |
+|---|---|---|---|---|
+| Gain just before a refresh (`ra_gain.gain`) | 18.71 | 18.31 | 17.46 | 13 to 24 |
+| Gain, 30 mismatch samples at slow (least to greatest) | | 16.59 to 19.93 | | 13 to 24 |
+| Energy per conversion, pJ (`ra_gain.energy_pj`) | 1.13 | 0.72 | 1.76 | at most 1.5 at typ |
+| Swing memory, mV (`ra_gain.swing_diff_mv`) | 0.027 | 0.0005 | 0.61 | at most 3.5 |
+| V_B step at hold opening, mV (`ra_gain.vb_step_mv`) | -0.072 | -0.044 | -0.109 | below 0.3 |
+| Refresh conversion against the next, % (`ra_gain.refresh_gain_pct`) | 0.001 | -0.004 | -0.065 | within 1 |
+| V_B droop over one refresh period, mV | 0.07 | 0.004 | 4.19 | |
+| Halted current, worst of six stop points, nA (`ra_halt.idle_na`) | 2.3 | 0.49 | 41.1 | at most 100 at fast |
+| Clock-loss trip time, ns | 952 | 1289 | 743 | about 300 to 3000 |
+| Bias settling to 0.1 %, ns (`bias_start.settle_ns`) | 307 | 201 | 279 | at most 500 |
+| V_B, V | 0.239 | 0.291 | 0.191 | |
+| Output common mode at the end of the amplifier slot, V | 0.50 | 0.41 | 0.59 | |
+| gm per side, uS (dc operating point) | 57 | 48 | 67 | at least about 40 |
+| dc gain (dc operating point) | 34 | 67 | 24 | |
+
+At fast most of the swing memory is the testbench's own top-plate switch: without the amplifier the same swings leave 13.6 uV per
+sign on the top plates, which is 0.49 mV at the output.
+
+Across the 30 mismatch samples at slow the gain has a mean of 18.12 and a standard deviation of 0.76, the refresh conversion stays
+within 0.005 % of the next, and the hold step stays between -0.047 and -0.041 mV.
+
+One run takes about 90 to 130 s of CPU for `ra_gain`, 170 to 190 s for `ra_halt` (six stop points in one deck) and 10 to 13 s for
+`bias_start`.
+
+The output node carries about 19 fF to ground with the amplifier connected and 6.8 fF with it disconnected (ac, typ). Because the
+output common mode differs from V_CMT by up to 0.19 V, each share moves the integrator common mode by up to about 1.6 mV, which the
+integrator must restore. The input-referred offset from mismatch is about 3.3 mV (1 sigma, slow), so the C_RES output offset reaches
+about 150 mV in the worst of 30 samples. The amplifier's gate-drain overlap feeds the output back onto the top plates, so the gain
+depends on the top-plate capacitance (about 1 pF per side here) and the converter runs must use their own measured gain.
+
+## Not yet done
+
+- The integrator is a stand-in until its cell lands. Each bench carries the stand-in, which signoff drops once analog/integrator.sp
+  exists, but signoff refuses to simulate the benches while that file is missing.
+- The crossings outside the corners, the .noise estimate of the amplifier and the layout have not been run.
+- The energy at fast (1.76 pJ) is above 1.5 pJ. The row binds at typ only.
