@@ -24,7 +24,7 @@ doc/notes/ra_core-slow-switches.md).
 
 ## Bias
 
-A beta multiplier with K = 8 and a 44 kOhm rppd resistor sets about 1.6 uA at typ, with the diode at the current density of the
+A beta multiplier with K = 8 and a 44 kOhm rppd resistor sets about 1.6 uA at typ, with the diode near the current density of the
 input pair, so gm follows 1/R and the gain follows T/(R C). A PMOS mirror feeds twice that current into a 12 um x 4 um diode whose
 gate voltage is V_B. A transmission gate, closed while `bias_hold` is high, samples V_B onto C_B (cap_cmim, 2.0 pF), which drives the
 tail. `bias_hold` opens half a clock before `bias_en` stops the bias, so the hold step stays below 0.11 mV.
