@@ -25,9 +25,10 @@ Vbh bhs 0 PULSE(0 {vdd} {t0+tslot/2} {tr} {tr} {10*tslot-tr} 16u)
 Rbh bhs bias_hold {rs}
 Vclr clrs 0 PWL(0 {vdd} {t0-tr} {vdd} {t0} 0)
 Rclr clrs int_clr {rs}
-Vst sts 0 PULSE(0 {vdd} {t0} {tr} {tr} {2*tslot-tr} 1u)
+* sample_top is also high through reset, so the top plates start at V_CMT
+Vst sts 0 PULSE({vdd} 0 {t0+2*tslot} {tr} {tr} {1u-2*tslot-tr} 1u)
 Rst sts sample_top {rs}
-Vstb stbs 0 PULSE({vdd} 0 {t0} {tr} {tr} {2*tslot-tr} 1u)
+Vstb stbs 0 PULSE(0 {vdd} {t0+2*tslot} {tr} {tr} {1u-2*tslot-tr} 1u)
 Rstb stbs sample_top_b {rs}
 
 * DAC TOP PLATES, held at V_CMT

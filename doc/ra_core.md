@@ -24,7 +24,7 @@ doc/notes/ra_core-slow-switches.md).
 
 ## Bias
 
-A beta multiplier with K = 8 and a 44 kOhm rppd resistor sets about 1.6 uA at typ, with the diode at the current density of the
+A beta multiplier with K = 8 and a 44 kOhm rppd resistor sets about 1.6 uA at typ, with the diode near the current density of the
 input pair, so gm follows 1/R and the gain follows T/(R C). A PMOS mirror feeds twice that current into a 12 um x 4 um diode whose
 gate voltage is V_B. A transmission gate, closed while `bias_hold` is high, samples V_B onto C_B (cap_cmim, 2.0 pF), which drives the
 tail. `bias_hold` opens half a clock before `bias_en` stops the bias, so the hold step stays below 0.11 mV.
@@ -64,7 +64,7 @@ are in the README.
 | Figure | typ | slow | fast | Row |
 |---|---|---|---|---|
 | Gain just before a refresh (`ra_gain.gain`) | 18.71 | 18.31 | 17.46 | 13 to 24 |
-| Gain, 30 mismatch samples at slow | | see below | | 13 to 24 |
+| Gain, 30 mismatch samples at slow (least to greatest) | | 16.59 to 19.93 | | 13 to 24 |
 | Energy per conversion, pJ (`ra_gain.energy_pj`) | 1.13 | 0.72 | 1.76 | at most 1.5 at typ |
 | Swing memory, mV (`ra_gain.swing_diff_mv`) | 0.027 | 0.0005 | 0.61 | at most 3.5 |
 | V_B step at hold opening, mV (`ra_gain.vb_step_mv`) | -0.072 | -0.044 | -0.109 | below 0.3 |
@@ -80,6 +80,12 @@ are in the README.
 
 At fast most of the swing memory is the testbench's own top-plate switch: without the amplifier the same swings leave 13.6 uV per
 sign on the top plates, which is 0.49 mV at the output.
+
+Across the 30 mismatch samples at slow the gain has a mean of 18.12 and a standard deviation of 0.76, the refresh conversion stays
+within 0.005 % of the next, and the hold step stays between -0.047 and -0.041 mV.
+
+One run takes about 90 to 130 s of CPU for `ra_gain`, 170 to 190 s for `ra_halt` (six stop points in one deck) and 10 to 13 s for
+`bias_start`.
 
 The output node carries about 19 fF to ground with the amplifier connected and 6.8 fF with it disconnected (ac, typ). Because the
 output common mode differs from V_CMT by up to 0.19 V, each share moves the integrator common mode by up to about 1.6 mV, which the
