@@ -29,11 +29,11 @@ model or from an extracted layout, because neither exists yet.
 |---|---|---|---|---|---|
 | Whole ADC on transistors, worst code against the sampled input | ≤ 4 LSB | 0.88 | 1.26 | 0.90 | `converter` |
 | Mean of 16 codes against ideal at -0.9, 0, +0.9 FS (worst level) | ≤ 0.4 %FS | 0.020 | 0.020 | 0.005 | `adc_static` |
-| RA gain just before a bias refresh | 13 to 24 | 18.71 | 18.31 | 17.50 | `ra_gain` |
-| RA gain, 30 mismatch samples at slow (least to greatest) | 13 to 24 | | 16.60 to 19.94 | | `ra_gain` |
+| RA gain just before a bias refresh | 13 to 24 | 18.71 | 18.31 | 17.46 | `ra_gain` |
+| RA gain, 30 mismatch samples at slow (least to greatest) | 13 to 24 | | 16.59 to 19.93 | | `ra_gain` |
 | RA and bias energy per conversion | ≤ 1.5 pJ at typ | 1.13 | | | `ra_gain` |
 | RA and bias current with clocks halted (worst of six stop points) | ≤ 100 nA at fast | | | 41.1 | `ra_halt` |
-| Bias settling to 0.1 % from zero | ≤ 500 ns | 307 | 204 | 279 | `bias_start` |
+| Bias settling to 0.1 % from zero | ≤ 500 ns | 307 | 201 | 279 | `bias_start` |
 | Whole-ADC power | ≤ 40 µW at typ | not measured: the logic's routed power is not built | | | |
 | SNDR on the model, and model against transistors | ≥ 70 dB, ≤ 15 % | not measured: the model is not built | | | |
 
@@ -55,8 +55,10 @@ The plot is the `converter` record at typ from the same run (schematic), drawn b
 From the block figures, c = alpha k G (1 − a), with a the share ratio (0.889), is 1.11 at typ, 1.10 at slow and 1.02 at fast, inside the 0.6 to 1.6 that the loop
 needs. The common-mode sensitivity of k is large (about ±20 % per 10 mV), so the integrator's common-mode hold matters.
 
-The whole converter costs CPU_TYP s of CPU per conversion at typ (CPU_SLOW at slow) with ngspice's default relative tolerance,
-measured by the `converter` bench in the same run. The run took CI_MINUTES minutes of wall time on 8 cores.
+The whole converter costs 50.6 s of CPU per conversion at typ (66.7 s at slow, 49.7 s at fast) with ngspice's default relative
+tolerance, as measured by the `converter` bench in the same run, where up to 16 simulations shared 8 cores. `.ci/run` took 51
+minutes of wall time. For its first 30 minutes a second, abandoned run was still simulating on the same machine, so this is
+longer than a run on its own, and it is still above the 30 minutes that CI aims at.
 
 ## Blocks
 
