@@ -11,10 +11,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import adc_measure as measure                                     # noqa: E402
-from adc_stimulus import (CONVERSION, FIRST_EDGE, OSDI, STEP,     # noqa: E402
+from adc_stimulus import (CONVERSION, FIRST_EDGE, OSDI, ROOT, STEP,  # noqa: E402
                           measured_window, record_end, stimulus)
 
-ROOT = Path(__file__).resolve().parent.parent
 AMPLITUDE = 10 ** (-1 / 20) * 1.0          # V differential, -1 dBFS
 FREQUENCY = 31.25e3                        # half a period over the record
 WAVES = ["sample_top", "code_valid", "vintp", "vintn", "vcmt"] + [f"code{bit}" for bit in range(9)]
