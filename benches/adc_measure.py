@@ -104,6 +104,13 @@ def codes(table, times, vdd):
     return value
 
 
+def require_count(code, expected):
+    """The codes of a record, which must number exactly as many as it was built for."""
+    if len(code) != expected:
+        raise MeasureError(f"{len(code)} valid codes where the record holds {expected}")
+    return code
+
+
 # FIGURES
 def ideal_code(x):
     """The ideal code, unrounded, for a differential input in volts."""
@@ -124,6 +131,28 @@ def static_error_pctfs(code, x):
     if len(code) == 0:
         raise MeasureError("no codes")
     return float(abs(code.mean() - ideal_code(x)) * LSB / FULL_SCALE * 100)
+
+
+def lag1_correlation(values):
+    """Correlation of a sequence with itself one step later: near -1 for an
+    alternating sequence, near 0 for white noise, near +1 for a slow drift."""
+    values = np.asarray(values, dtype=float)
+    if len(values) < 3 or np.ptp(values) == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("a correlation needs at least three finite values that differ")
+    return float(np.corrcoef(values[:-1], values[1:])[0, 1])
+
+
+def growth(values):
+    """Rms of the second half of a sequence against the rms of its first half."""
+    values = np.asarray(values, dtype=float)
+    half = len(values) // 2
+    if half < 2:
+        raise MeasureError("growth needs at least four values")
+    first = np.sqrt(np.mean(values[:half] ** 2))
+    second = np.sqrt(np.mean(values[-half:] ** 2))
+    if first == 0:
+        raise MeasureError("the first half of the sequence is zero")
+    return float(second / first)
 
 
 def average_power_uw(charge, seconds, volts):

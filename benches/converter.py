@@ -16,21 +16,22 @@ from adc_stimulus import (CONVERSION, FIRST_EDGE, OSDI, ROOT, STEP,  # noqa: E40
 
 AMPLITUDE = 10 ** (-1 / 20) * 1.0          # V differential, -1 dBFS
 FREQUENCY = 31.25e3                        # half a period over the record
+NOMINAL_CM = 0.5                           # V, input common mode unless the run sets input_cm
 WAVES = ["sample_top", "code_valid", "vintp", "vintn", "vcmt"] + [f"code{bit}" for bit in range(9)]
 
 
-def sine_input(centre):
+def sine_input(centre, common):
     """The differential input and its deck text, centred on the record."""
     def x(t):
         return AMPLITUDE * np.sin(2 * math.pi * FREQUENCY * (np.asarray(t) - centre))
     phase = math.degrees(-2 * math.pi * FREQUENCY * centre)
-    text = (f"vsig_p sig_p 0 sin(0.5 {AMPLITUDE / 2} {FREQUENCY} 0 0 {phase})\n"
-            f"vsig_n sig_n 0 sin(0.5 {-AMPLITUDE / 2} {FREQUENCY} 0 0 {phase})\n")
+    text = (f"vsig_p sig_p 0 sin({common} {AMPLITUDE / 2} {FREQUENCY} 0 0 {phase})\n"
+            f"vsig_n sig_n 0 sin({common} {-AMPLITUDE / 2} {FREQUENCY} 0 0 {phase})\n")
     return x, text
 
 
-def write_deck(folder, centre):
-    x, source = sine_input(centre)
+def write_deck(folder, centre, common):
+    x, source = sine_input(centre, common)
     start, end = measured_window()
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
@@ -88,9 +89,10 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     vref = float(os.environ["SIGNOFF_VREF"])
+    common = float(os.environ.get("SIGNOFF_INPUT_CM", NOMINAL_CM))
     start, end = measured_window()
     centre = 0.5 * (start + end)
-    x_of_t = write_deck(folder, centre)
+    x_of_t = write_deck(folder, centre, common)
 
     started = time.process_time()
     run = subprocess.run(["ngspice", "-b", "converter.sp"], cwd=folder,
@@ -105,7 +107,9 @@ def main():
     code = measure.codes(table, pairs[:, 1], vdd)
     x = x_of_t(pairs[:, 0])
     middle = 0.5 * (measure.at(table, "vintp", pairs[:, 0]) + measure.at(table, "vintn", pairs[:, 0]))
-    common = middle - measure.at(table, "vcmt", pairs[:, 0])
+    vcmt = measure.at(table, "vcmt", pairs[:, 0])
+    int_common = middle - vcmt
+    int_diff = measure.at(table, "vintp", pairs[:, 0]) - measure.at(table, "vintn", pairs[:, 0])
     charges = read_charges(folder / "charges.txt")
     seconds = end - start
     power = (measure.average_power_uw(-charges["charge_vdd"], seconds, vdd)
@@ -113,9 +117,14 @@ def main():
 
     np.savetxt(folder / "codes.csv", np.column_stack([pairs[:, 0], x, code]), delimiter=",",
                header="sampling_instant_s,input_v,code", comments="")
+    print(f"input_cm_v = {common:.3f}")
     print(f"conversions = {len(code)}")
     print(f"track_error_lsb = {measure.track_error_lsb(code, x):.4f}")
-    print(f"int_cm_error_mv = {np.max(np.abs(common)) * 1e3:.3f}")
+    print(f"vcmt_error_mv = {abs(vcmt[0] - 0.6 * vref) * 1e3:.3f}")
+    print(f"int_cm_error_mv = {np.max(np.abs(int_common)) * 1e3:.3f}")
+    print(f"int_diff_max_mv = {np.max(np.abs(int_diff)) * 1e3:.3f}")
+    print(f"int_growth = {measure.growth(int_diff):.3f}")
+    print(f"error_lag1 = {measure.lag1_correlation(code - measure.ideal_code(x)):.3f}")
     print(f"analog_power_uw = {power:.3f}")
     print(f"cpu_s = {cpu:.1f}")
     print(f"cpu_per_conversion_s = {cpu / ((record_end() - FIRST_EDGE) / CONVERSION):.1f}")

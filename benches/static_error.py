@@ -8,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import adc_measure as measure                    # noqa: E402
 
 NAMES = ["sample_top", "code_valid", "level"] + [f"code{bit}" for bit in range(9)]
+CODES = 16                      # 18 conversions, the first two invalid
 
 
 def main():
@@ -15,7 +16,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     table = measure.read_table(folder / "codes.txt", NAMES)
     pairs = measure.conversions(table, vdd)
-    code = measure.codes(table, pairs[:, 1], vdd)
+    code = measure.require_count(measure.codes(table, pairs[:, 1], vdd), CODES)
     x = measure.at(table, "level", pairs[:, 0]) * measure.FULL_SCALE / 2
     print(f"codes = {len(code)}")
     print(f"mean_code = {code.mean():.3f}")

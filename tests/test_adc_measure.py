@@ -131,3 +131,32 @@ def test_average_power():
         measure.average_power_uw(1e-12, 0.0, 1.2)
     with pytest.raises(measure.MeasureError):
         measure.average_power_uw(float("nan"), 1e-6, 1.2)
+
+
+def test_record_needs_exactly_its_codes():
+    codes = np.full(16, 256)
+    assert len(measure.require_count(codes, 16)) == 16
+    with pytest.raises(measure.MeasureError, match="15 valid codes"):
+        measure.require_count(codes[:15], 16)
+    with pytest.raises(measure.MeasureError, match="17 valid codes"):
+        measure.require_count(np.full(17, 256), 16)
+
+
+def test_lag1_correlation_known_sequences():
+    assert measure.lag1_correlation([1, -1, 1, -1, 1, -1]) == pytest.approx(-1)
+    assert measure.lag1_correlation([0, 1, 2, 3, 4, 5]) == pytest.approx(1)
+    # A period of four samples: each value is uncorrelated with the next.
+    assert abs(measure.lag1_correlation([1, 1, -1, -1] * 8)) < 0.1
+    with pytest.raises(measure.MeasureError):
+        measure.lag1_correlation([2, 2, 2, 2])
+    with pytest.raises(measure.MeasureError):
+        measure.lag1_correlation([1, -1])
+
+
+def test_growth_in_both_directions():
+    assert measure.growth([1, -1, 1, -1, 2, -2, 2, -2]) == pytest.approx(2)
+    assert measure.growth([2, -2, 2, -2, 1, -1, 1, -1]) == pytest.approx(0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.growth([1, 2, 3])
+    with pytest.raises(measure.MeasureError):
+        measure.growth([0, 0, 1, 1])
