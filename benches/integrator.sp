@@ -34,6 +34,9 @@ xdrivenp resn_source amp_enb resn vdd sg13_lv_pmos w=2u l=0.13u
 xres resp resn cap_cmim w=5.77u l=5.77u
 xresparp resp 0 cparasitic c=3f
 xresparn resn 0 cparasitic c=3f
+* Both plates float until the first amp_en, so they start at the drive's common mode, which
+* lets the operating point converge without ngspice's transient fallback.
+.ic v(resp)={rescm} v(resn)={rescm}
 
 * DEVICE UNDER TEST
 xdut resp resn intp intn vcmt share res_rst int_clr vdd 0 integrator

@@ -25,6 +25,9 @@ xswitch6 vin boot plate 0 sg13_lv_nmos w=0.3u l=0.13u m=2
 xswitch5 vin boot plate 0 sg13_lv_nmos w=0.15u l=0.13u m=12
 xarray plate top cap_cmim w=26.9u l=26.9u
 xroutes plate 0 cparasitic c=68f
+* The joined plates float until the first track window, so they start at mid-range, which lets
+* the operating point converge without ngspice's transient fallback.
+.ic v(plate)=0.5
 
 * ON-RESISTANCE PROBE
 * 20 uA into the joined bottom plates during the track window; the drop across the switches gives R_on.
