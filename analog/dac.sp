@@ -15,17 +15,18 @@ xroutetrackb trackb vss cparasitic c=30f ; route over both arrays
 xroutetrackd trackd vss cparasitic c=30f
 
 * SAMPLE_TOP BUFFER
-xtop1n topb sample_top vss vss sg13_lv_nmos w=1u l=0.13u ; both 8u PMOS switch gates
+xtop1n topb sample_top vss vss sg13_lv_nmos w=1u l=0.13u ; both 5u PMOS switch gates
 xtop1p topb sample_top vdd vdd sg13_lv_pmos w=2u l=0.13u
 xtop2n topd topb vss vss sg13_lv_nmos w=0.5u l=0.13u ; both 1u NMOS switch gates
 xtop2p topd topb vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * TOP-PLATE SWITCHES
-* At 0.6 V the NMOS is nearly off at slow, so the wide PMOS carries the settling.
+* At 0.6 V the NMOS is nearly off at slow, so the PMOS carries the settling. At an input common
+* mode of 0.45 V a top plate rises to about vdd at 1.08 V, and the open PMOS must not leak there.
 xtoppn vtopp topd vcmt vss sg13_lv_nmos w=1u l=0.13u ; helps at typ and fast
-xtoppp vtopp topb vcmt vdd sg13_lv_pmos w=8u l=0.13u ; about 8 kohm at slow, 0.3 V top-plate step settles well inside sample_top
+xtoppp vtopp topb vcmt vdd sg13_lv_pmos w=5u l=0.25u ; L=0.25 cuts the off current at fast and 105 C threefold, settling still inside sample_top at slow
 xtopnn vtopn topd vcmt vss sg13_lv_nmos w=1u l=0.13u ; helps at typ and fast
-xtopnp vtopn topb vcmt vdd sg13_lv_pmos w=8u l=0.13u ; about 8 kohm at slow, 0.3 V top-plate step settles well inside sample_top
+xtopnp vtopn topb vcmt vdd sg13_lv_pmos w=5u l=0.25u ; L=0.25 cuts the off current at fast and 105 C threefold, settling still inside sample_top at slow
 xroutep vtopp vss cparasitic c=20f
 xrouten vtopn vss cparasitic c=20f
 

@@ -5,10 +5,12 @@ vdd vdd 0 {vdd}
 vreference reference 0 {vref}
 rreference reference vref 10
 
+.param input_cm=0.5 first_level=0.3
+
 * INPUT THROUGH 1 KOHM
-* +0.3 V differential for the first conversion, mid-scale from 600 ns for the second.
-vsourcep sourcep 0 pwl(0 0.65 600n 0.65 601n 0.5)
-vsourcen sourcen 0 pwl(0 0.35 600n 0.35 601n 0.5)
+* first_level differential for the first conversion, mid-scale from 600 ns for the second.
+vsourcep sourcep 0 pwl(0 {input_cm+first_level/2} 600n {input_cm+first_level/2} 601n {input_cm})
+vsourcen sourcen 0 pwl(0 {input_cm-first_level/2} 600n {input_cm-first_level/2} 601n {input_cm})
 rsourcep sourcep vinp 1k
 rsourcen sourcen vinn 1k
 
@@ -96,6 +98,13 @@ let window = (time ge 318.75n) and (time le 378.75n)
 let outside = abs(difference - final) gt 1m
 let settle_ns = (vecmax(window*outside*time) - 318.75n)*1e9
 
+* HOLD BEFORE THE MSB STEP
+* A top plate driven above the supply leaks through its open top-plate switch. The drift rate
+* over the last 28.5 ns before the MSB step, after the split step has settled, is taken over
+* the whole 62.5 ns from the split step and given in LSB at the top plates.
+meas tran split_end find difference at=290n > /dev/null
+meas tran msb_start find difference at=318.5n > /dev/null
+
 * INDEX 1 STEP
 * pa1 falls and nb1 rises at 756.25 ns, an ideal step of 2 V/512 before attenuation.
 let before = (time ge 754.25n) and (time le 755.25n)
@@ -113,6 +122,8 @@ echo "settle_ns = $&settle_ns"
 echo "top_cm_mv = $&top_cm_mv"
 echo "alpha = $&alpha"
 echo "vcmt_v = $&vcmt_v"
+let hold_leak_lsb = abs(msb_start - split_end)*(62.5/28.5)/(alpha*2/512)
 echo "track_error_mv = $&track_error_mv"
+echo "hold_leak_lsb = $&hold_leak_lsb"
 .endc
 .end
