@@ -1,4 +1,4 @@
-"""Elapsed seconds of every bench run under a signoff output folder.
+"""Elapsed seconds of every bench run under a signoff output folder, and their sum.
 
 Each run is one single-threaded ngspice (or a script around one), so its
 elapsed time is close to its CPU time while no more runs than cores go at once."""
@@ -15,13 +15,16 @@ def runs(top):
 
 
 def main(top):
-    found = False
+    total = 0.0
+    count = 0
     for folder, log, seconds in runs(top):
-        found = True
+        total += seconds
+        count += 1
         print(f"{seconds:8.1f} s  {folder.relative_to(top)} ({log})")
-    if not found:
+    if count == 0:
         print(f"no bench runs under {top}")
         return 1
+    print(f"{total:8.1f} s  total of {count} runs")
     return 0
 
 
