@@ -89,3 +89,69 @@ Minor findings
    * - M6
      - The input common mode is 0.5 ± 0.05 V.
      - All benches use 0.5 V. The crossings at 0.45 and 0.55 V are not run yet.
+
+Second round
+------------
+
+A second reading of the plan against the specification found two faults in the first round's fixes (S1, S2), which the
+first cut's figures bear out. A further reading of the changed plan with the first-cut netlists and logic found S3 to S7.
+Each changed the plan, and no requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 28 36
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - Serious. The input common mode moves the top plates by up to ±48 mV from V_CMT during the comparisons, while C_INT
+       stays at V_CMT. With one shared tail in weak inversion k rose to about 1.2 at 0.55 V (c above 1 + a) and fell to
+       about 0.25 at 0.45 V. A 64-conversion record of the first cut at 0.55 V grew into a limit cycle at fs/2.
+     - Each comparator pair has its own current-limited tail in saturation, so k follows the width ratio. c must stay
+       within 0.6 to 1.6 at input common modes of 0.45, 0.5 and 0.55 V.
+     - ``comparator`` bench: k with the main pair at V_CMT ± 50 mV and the integrator at V_CMT ± 10 mV (own row
+       ``k_spread``, at most 25 %) and over 10 mismatch samples at slow (own row ``k_mismatch``). ``ra_gain`` with the
+       top plates at V_CMT ± 50 mV (own row ``ra_gain_top_offset``). Whole converter at 0.45 and 0.55 V at typ, slow and
+       fast in ``make crossings``, with the integrator's growth and the lag-1 correlation of the code error. The model's
+       c at each common mode is not built yet.
+   * - S2
+     - Serious. A clock stopped for 5 µs in slot 9 of a refresh conversion left ``bias_en`` and ``bias_hold`` high once
+       the detector released, so C_B held a bias that had restarted from zero for 16 conversions while every code was
+       marked valid.
+     - The trip is latched and reported as ``clock_lost``. The hold switch stays open and the RA and bias stay off until
+       the logic raises ``lost_clear``, and the logic restarts as after a reset with a full refresh and invalid codes
+       until the third conversion.
+     - ``ra_restart`` bench: ``ra_core``, the integrator and the logic, clock stopped 5 µs in slot 9 of a refresh
+       conversion and 50 µs between conversions (own rows on the gain, its change and the codes marked valid).
+   * - S3
+     - Serious. The decks hold the clock low at the operating point, so a latched detector trips at t = 0 and a trip
+       latched before reset would outlive it. ``adc_static`` would average 15 codes without failing.
+     - The latch is set-dominant, and the logic asserts ``lost_clear`` while ``rst_n`` is low and for the first clocks
+       after its release. Decks without the logic drive ``lost_clear`` themselves.
+     - ``benches/static_error.py`` fails unless it finds exactly 16 codes. ``bias_start`` and ``ra_gain`` start from a
+       latched trip. The reset test of the logic is not built yet.
+   * - S4
+     - Minor. V_CMT has a usable window of about 0.55 to 0.60 V. At 0.45 V input common mode and 0.9 of full scale a top
+       plate rises to about 1.065 V, and at fast, 105 C and 1.08 V the open PMOS top-plate switch leaked 0.32 LSB before
+       the MSB step on the first cut.
+     - V_CMT stays 0.6 vref. The top-plate PMOS is 5 µm × 0.25 µm instead of 8 µm × 0.13 µm (see
+       ``doc/notes/dac-top-plate-leak.md``). The comparator's tails stay saturated with 0.1 V to spare at slow.
+     - ``dac`` bench: ``hold_leak_lsb`` at fast, 1.08 V, 0.45 V common mode and 0.9 of full scale (own row
+       ``dac_hold_leak``, at most 0.1 LSB).
+   * - S5
+     - Minor. The logic's power line was half its size: 36 DAC flops on one gated clock take 10 edges each per
+       conversion.
+     - Each DAC bit's four flops are clocked only in slot 1 and in their own decision slot.
+     - Not built yet (the routed logic power and the ``adc_power`` row).
+   * - S6
+     - Minor. α cancels out of c, because the comparator and the RA both see the attenuated top plates.
+     - c = k G (1 - a) with G measured from the top plates.
+     - The README's c. The model's c is not built yet.
+   * - S7
+     - Minor. A gain read before the next refresh after a restart reads the interrupted conversion, and costs 16
+       conversions of CPU.
+     - The gain and the held V_B are compared in a regular conversion after the restart's own refresh against an
+       undisturbed run.
+     - ``ra_restart`` bench.
