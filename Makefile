@@ -2,7 +2,7 @@
 BUILD := build
 RTL := rtl/nssar_clock_gate.sv rtl/nssar_ctrl.sv
 
-.PHONY: all rtl test signoff converter clean
+.PHONY: all rtl test signoff converter crossings clean
 
 all: rtl
 
@@ -23,6 +23,21 @@ signoff: rtl
 converter: rtl
 	-signoff sim signoff/adc.toml converter --corner typ
 	python3 benches/plot_codes.py build/signoff/adc.sim.converter/spec/converter/typ doc/converter_typ.png "Whole converter on transistors (schematic), typ, 16 valid codes"
+
+# CROSSINGS
+# Outside CI: each block's shortest bench at the crossings of the specification's ranges, the
+# whole converter at input common modes of 0.45 and 0.55 V, and the DAC with a top plate driven
+# to the supply. A missed row does not stop the target, so that every result reaches the table.
+CROSSING_CORNERS := slow_hot,fast_cold,fast_hot_low,typ_bcs,typ_wcs,sf,fs
+COMMON_MODE_CORNERS := typ_cm045,typ_cm055,slow_cm045,slow_cm055,fast_cm045,fast_cm055
+
+crossings: rtl
+	mkdir -p $(BUILD)/crossings
+	-signoff sim benches/crossings.toml sampler dac comparator integrator bias_start ra_gain --corner $(CROSSING_CORNERS) -j 8 --out $(BUILD)/crossings/blocks > $(BUILD)/crossings/blocks.txt 2>&1
+	-signoff sim benches/crossings.toml dac --corner fast_hot_low_cm045_fs09 -j 1 --out $(BUILD)/crossings/dac > $(BUILD)/crossings/dac.txt 2>&1
+	-signoff sim benches/crossings.toml converter --corner $(COMMON_MODE_CORNERS) -j 6 --out $(BUILD)/crossings/converter > $(BUILD)/crossings/converter.txt 2>&1
+	cat $(BUILD)/crossings/blocks.txt $(BUILD)/crossings/dac.txt $(BUILD)/crossings/converter.txt > $(BUILD)/crossings/results.txt
+	@echo "wrote $(BUILD)/crossings/results.txt"
 
 clean:
 	rm -rf $(BUILD)
