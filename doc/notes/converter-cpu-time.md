@@ -7,3 +7,10 @@ MOSFETs and 18 us they made the run about 89,000 time points long.
 The whole-converter decks (`converter` and `adc_static`) now set ngspice's default relative tolerance, 1e-3, after the sign-off
 header. On a 3-conversion cut of the same deck this took the CPU time from 216 s to 126 s (from 72 to 41 s per conversion). The
 block benches keep 1e-4.
+
+Nearly all of the remaining time is device evaluation (118 of 134 s on a 3-conversion cut at typ, 32,000 Newton iterations
+for 8,500 time points). KLU instead of the default sparse solver saved 5 %, and a larger largest step added iterations and
+saved nothing. The charge tolerance did: with `chgtol=1e-13` (0.1 fC, against the default 0.01 fC) the whole 18-conversion
+`adc_static` deck at +0.9 of full scale at typ took 440 s of CPU instead of 766 s, and gave the same 16 codes (all 486, an
+error of 0.0195 %FS) on the same machine under the same load. Both whole-converter decks now set it. The block benches keep
+the default, except the residue-amplifier decks, whose gain moved by 0.04 % with it.
