@@ -3,48 +3,78 @@
 * CLOCK BUFFER
 xclk1n clkb clk vss vss sg13_lv_nmos w=0.3u l=0.13u $ small load on the logic
 xclk1p clkb clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xclk2n clki clkb vss vss sg13_lv_nmos w=1u l=0.13u $ drives the tail and four reset gates
+xclk2n clki clkb vss vss sg13_lv_nmos w=1u l=0.13u $ drives the tail switches and four reset gates
 xclk2p clki clkb vdd vdd sg13_lv_pmos w=2u l=0.13u
 
-* TAIL
-xtail tail clki vss vss sg13_lv_nmos w=0.5u l=0.5u $ limits the current at fast, so the pairs stay in weak inversion
+* TAIL BIAS
+* The reference runs all the time (0.75 to 1.1 uA over the corners). A long PMOS with its gate
+* at vss sets it, so no megohm resistor is needed, and the tails mirror it only while clk is high.
+xbiasp bias vss vdd vdd sg13_lv_pmos w=0.15u l=6u $ 0.95 uA at typ
+xbiasn bias bias vss vss sg13_lv_nmos w=2u l=1u $ one finger of the sinks
+
+* TAILS
+* Each pair has its own saturated current sink, so the common mode of one input cannot steer
+* current into the other pair. k follows the ratio of the sinks, 7 fingers to 12.
+* The switches sit above the sinks so that the sinks' drains, not the bias line, take the clock.
+xswitchm tailm clki sinkm vss sg13_lv_nmos w=4u l=0.13u $ 6 mV drop at slow
+xsinkm sinkm bias vss vss sg13_lv_nmos w=24u l=1u ng=12 $ wide for matching and a low saturation voltage
+xswitcha taila clki stopa vss sg13_lv_nmos w=4u l=0.13u
+xstopa stopa pass sinka vss sg13_lv_nmos w=4u l=0.13u
+xsinka sinka bias vss vss sg13_lv_nmos w=14u l=1u ng=7
 
 * INPUT PAIRS
-* Both pairs use 1 um fingers of the same length, so gm_aux/gm_main = 8/15 at equal common mode.
-* At 0.6 V gate and the slow corner, l=0.3u carries five times the current of l=0.13u
-* (reverse short-channel effect), which gives the headroom.
-xmainp dn inp tail vss sg13_lv_nmos w=15u l=0.3u ng=15 $ wide for gm/I, hence noise
-xmainn dp inn tail vss sg13_lv_nmos w=15u l=0.3u ng=15
-xauxp dn auxp tail vss sg13_lv_nmos w=8u l=0.3u ng=8 $ k = 8/15
-xauxn dp auxn tail vss sg13_lv_nmos w=8u l=0.3u ng=8
+* l=1u has nearly the lowest threshold at slow (reverse short-channel effect). The main pair is wide
+* so that its source stays 0.2 V above vss at slow with 0.55 V at its gates. The auxiliary pair
+* runs at three times that density, which its input, held within 10 mV of V_CMT, can afford,
+* and its small area keeps the kickback onto the integrator below the first cut's.
+xmainp dn inp tailm vss sg13_lv_nmos w=37.5u l=1u ng=15
+xmainn dp inn tailm vss sg13_lv_nmos w=37.5u l=1u ng=15
+xauxp auxdn auxp taila vss sg13_lv_nmos w=7u l=1u ng=7
+xauxn auxdp auxn taila vss sg13_lv_nmos w=7u l=1u ng=7
+
+* AUXILIARY FREEZE
+* Once either latch output falls, the auxiliary pair is cut from the latch and from its sink.
+* Otherwise its drains and source run down to vss with the main pair's and its wide channel
+* pulls about 50 mV of common mode off the integrator capacitors before the charge comes back.
+xpassn auxdn pass dn vss sg13_lv_nmos w=2u l=0.13u
+xpassp auxdp pass dp vss sg13_lv_nmos w=2u l=0.13u
+xpassp1 passmid raise vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpassp2 pass lower passmid vdd sg13_lv_pmos w=1u l=0.13u
+xpassn1 pass raise vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpassn2 pass lower vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * LATCH
-xlatchnn outn outp dn vss sg13_lv_nmos w=1u l=0.13u $ decision in 5.5 ns at slow with 1 mV in
-xlatchnp outp outn dp vss sg13_lv_nmos w=1u l=0.13u
-xlatchpn outn outp vdd vdd sg13_lv_pmos w=1u l=0.13u
-xlatchpp outp outn vdd vdd sg13_lv_pmos w=1u l=0.13u
+xlatchnn outn outp dn vss sg13_lv_nmos w=2u l=0.26u $ four times the area of the first cut for matching
+xlatchnp outp outn dp vss sg13_lv_nmos w=2u l=0.26u
+xlatchpn outn outp vdd vdd sg13_lv_pmos w=2u l=0.26u
+xlatchpp outp outn vdd vdd sg13_lv_pmos w=2u l=0.26u
 
 * The output loads set the integration time, and with it the noise.
-xloadn outn vss cap_cmim w=6u l=6u $ 55 fF, noise below 250 uV at fast
-xloadp outp vss cap_cmim w=6u l=6u
+xloadn outn vss cap_cmim w=4u l=4u $ 26 fF
+xloadp outp vss cap_cmim w=4u l=4u
 
 * RESET
-xresetn outn clki vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ recharges 60 fF in a few ns at slow
+xresetn outn clki vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xresetp outp clki vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xresetdn dn clki vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xresetdp dp clki vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
+* OUTPUT BUFFERS
+* An inverter's input charge does not depend on the stored state, so the latch outputs see equal
+* loads whatever the SR latch holds. Driving the latch gates directly left 0.8 mV of memory at slow.
+xraisep raise outn vdd vdd sg13_lv_pmos w=1u l=0.13u
+xraisen raise outn vss vss sg13_lv_nmos w=0.5u l=0.13u
+xlowerp lower outp vdd vdd sg13_lv_pmos w=1u l=0.13u
+xlowern lower outp vss vss sg13_lv_nmos w=0.5u l=0.13u
+
 * SR LATCH
-* The latch outputs drive the lower NMOS of each NAND, whose gate charge does not depend on
-* the stored state. On the upper NMOS the stored state would load one side more than the other
-* and pull the decision towards the previous one.
-xsetp1 out outn vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ drives one logic input
-xsetp2 out outb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xsetn2 out outb setmid vss sg13_lv_nmos w=0.5u l=0.13u
-xsetn1 setmid outn vss vss sg13_lv_nmos w=0.5u l=0.13u
-xrstp1 outb outp vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xrstp2 outb out vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xrstn2 outb out rstmid vss sg13_lv_nmos w=0.5u l=0.13u
-xrstn1 rstmid outp vss vss sg13_lv_nmos w=0.5u l=0.13u
+xsetp1 setmid lower vdd vdd sg13_lv_pmos w=1u l=0.13u
+xsetp2 out outb setmid vdd sg13_lv_pmos w=1u l=0.13u
+xsetn1 out lower vss vss sg13_lv_nmos w=0.5u l=0.13u $ drives one logic input
+xsetn2 out outb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xrstp1 rstmid raise vdd vdd sg13_lv_pmos w=1u l=0.13u
+xrstp2 outb out rstmid vdd sg13_lv_pmos w=1u l=0.13u
+xrstn1 outb raise vss vss sg13_lv_nmos w=0.5u l=0.13u
+xrstn2 outb out vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 .ends comparator

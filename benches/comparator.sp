@@ -1,6 +1,6 @@
-Comparator: integrator weight k, decision time, offset and noise estimate
+Comparator: integrator weight k over both common modes, decision time, offset and noise estimate
 
-.param vcmt=0.6 vmain=0 vaux=0 vauxcm=0.6 sequence=0 noise_mode=0
+.param vmain=0 vmaincm=0.6 vaux=0 vauxcm=0.6 sequence=0 noise_mode=0
 .param rsource={1000-999*noise_mode} rhold={1e12-(1e12-1)*noise_mode} rbypass={1e12-(1e12-1)*noise_mode}
 
 * SUPPLY AND CLOCK
@@ -22,8 +22,8 @@ bfloat float 0 v=vdd-(1-noise_mode)*v(clk_source)
 * -1 mV, +0.9 V, -1 mV, -0.9 V, +1 mV around the measured threshold.
 vstep step 0 pwl(0 -20m 48n -20m 48.1n 1m 110n 1m 110.1n 20m 173n 20m 173.1n -1m
 + 235n -1m 235.1n 0.9 298n 0.9 298.1n -1m 360n -1m 360.1n -0.9 423n -0.9 423.1n 1m)
-bmainp mainp_source 0 v=vcmt+(vmain+sequence*v(step))/2
-bmainn mainn_source 0 v=vcmt-(vmain+sequence*v(step))/2
+bmainp mainp_source 0 v=vmaincm+(vmain+sequence*v(step))/2
+bmainn mainn_source 0 v=vmaincm-(vmain+sequence*v(step))/2
 vnoise mainp_source mainp_ac dc 0 ac 1
 rmainp mainp_ac mainp_feed {rsource}
 rmainn mainn_source mainn_feed {rsource}
@@ -64,7 +64,7 @@ esense sense 0 sensen sensep 1
 
 .control
 option noinit
-set steps = 14
+set steps = 11
 let supply = @vdd[dc]
 let half_supply = supply/2
 let onset_level = supply - 0.3
@@ -72,17 +72,23 @@ set half = "$&half_supply"
 set onset = "$&onset_level"
 
 * THRESHOLD SEARCHES
-* Each search finds the main differential input where the decision flips, for one integrator
-* input and common mode; every step is one decision from reset, read just before clk falls.
-set search_aux = ( 0 10m -10m 10m -10m 10m -10m )
-set search_cm = ( 0.6 0.6 0.6 0.57 0.57 0.63 0.63 )
+* Each search bisects the main differential input where the decision flips, for one integrator
+* input and one pair of common modes. Every step is one decision from reset, read 23 ns after clk
+* rises so that the steps close to the threshold have resolved. The pairs of searches give k at
+* V_CMT, with the main pair 50 mV below and above it, and with the integrator 10 mV below and
+* above it.
+set search_aux = ( 10m -10m 10m -10m 10m -10m 10m -10m 10m -10m )
+set search_main_cm = ( 0.6 0.6 0.55 0.55 0.65 0.65 0.6 0.6 0.6 0.6 )
+set search_aux_cm = ( 0.6 0.6 0.6 0.6 0.6 0.6 0.59 0.59 0.61 0.61 )
 set thresholds = ( )
 let n = 0
 foreach aux $search_aux
   let n = n + 1
-  set cm = $search_cm[$&n]
+  set main_cm = $search_main_cm[$&n]
+  set aux_cm = $search_aux_cm[$&n]
   alterparam vaux = $aux
-  alterparam vauxcm = $cm
+  alterparam vmaincm = $main_cm
+  alterparam vauxcm = $aux_cm
   set low = -25m
   set high = 25m
   let i = 0
@@ -92,7 +98,7 @@ foreach aux $search_aux
     alterparam vmain = $middle_value
     reset
     save out
-    tran 0.05n 33n
+    tran 0.05n 25n
     let decision = v(out)[length(v(out))-1]
     if decision > $half
       set high = $middle_value
@@ -106,26 +112,40 @@ foreach aux $search_aux
   set thresholds = ( $thresholds "$&threshold" )
 end
 
-let offset = $thresholds[1]
-let k = -($thresholds[2] - $thresholds[3])/20m
-let k_low = -($thresholds[4] - $thresholds[5])/20m
-let k_high = -($thresholds[6] - $thresholds[7])/20m
+* The offset is the midpoint of the two thresholds at V_CMT, which is the threshold at zero
+* integrator input as long as the pairs are linear over 10 mV.
+let offset = ($thresholds[1] + $thresholds[2])/2
+let k = -($thresholds[1] - $thresholds[2])/20m
+let k_main_low = -($thresholds[3] - $thresholds[4])/20m
+let k_main_high = -($thresholds[5] - $thresholds[6])/20m
+let k_int_low = -($thresholds[7] - $thresholds[8])/20m
+let k_int_high = -($thresholds[9] - $thresholds[10])/20m
+let spread = 0*vector(4)
+let spread[0] = abs(k_main_low - k)
+let spread[1] = abs(k_main_high - k)
+let spread[2] = abs(k_int_low - k)
+let spread[3] = abs(k_int_high - k)
+let k_spread_pct = 100*vecmax(spread)/k
 let offset_mv = offset*1e3
 set offset_value = "$&offset"
 set k_value = "$&k"
-set k_low_value = "$&k_low"
-set k_high_value = "$&k_high"
+set k_main_low_value = "$&k_main_low"
+set k_main_high_value = "$&k_main_high"
+set k_int_low_value = "$&k_int_low"
+set k_int_high_value = "$&k_int_high"
+set k_spread_value = "$&k_spread_pct"
 set offset_mv_value = "$&offset_mv"
 
 * DECISION SEQUENCE
 * The clock stops after decision 7, and the supply current is averaged 0.6 us later; the
 * tail node keeps charging through the input pairs for a while after each decision.
 alterparam vaux = 0
+alterparam vmaincm = 0.6
 alterparam vauxcm = 0.6
 alterparam vmain = $offset_value
 alterparam sequence = 1
 reset
-save clk out xdut.clki xdut.outn xdut.outp vdd#branch
+save clk out auxp auxn xdut.clki xdut.outn xdut.outp vdd#branch
 tran 0.05n 1.2u
 
 * Decisions 0 to 7 expect 0 1 1 0 1 0 0 1; each is read before clk falls and again at the
@@ -151,9 +171,39 @@ while j < 8
   let j = j + 1
 end
 
+* KICKBACK ONTO THE INTEGRATOR
+* The integrator inputs float while clk is high, so the change from 0.5 ns before the rising edge
+* to just before the falling edge is the charge the auxiliary pair leaves on them.
+let kick_cm = 0*vector(8)
+let kick_diff = 0*vector(8)
+let j = 0
+while j < 8
+  let before_time = 2n + j*62.5n - 0.5n
+  let read_time = 2n + j*62.5n + 31n
+  meas tran plus_before find v(auxp) at=$&before_time > /dev/null
+  meas tran minus_before find v(auxn) at=$&before_time > /dev/null
+  meas tran plus_after find v(auxp) at=$&read_time > /dev/null
+  meas tran minus_after find v(auxn) at=$&read_time > /dev/null
+  let kick_cm[j] = abs((plus_after + minus_after - plus_before - minus_before)/2)
+  let kick_diff[j] = abs(plus_after - minus_after - plus_before + minus_before)
+  let j = j + 1
+end
+let kick_cm_mv = 1e3*vecmax(kick_cm)
+let kick_diff_mv = 1e3*vecmax(kick_diff)
+set kick_cm_value = "$&kick_cm_mv"
+set kick_diff_value = "$&kick_diff_mv"
+
 meas tran idle avg vdd#branch from=1.1u to=1.2u > /dev/null
 let idle_na = -1e9*idle
 set idle_value = "$&idle_na"
+
+* POWER AT 1 MS/S
+* Nine decisions per conversion at the mean dynamic energy of the eight above, plus the static
+* current at the end of the record.
+meas tran supply_charge integ vdd#branch from=1.5n to=501.5n > /dev/null
+let decision_energy = supply*(idle*500n - supply_charge)/8
+let power_uw = 1e6*(9*decision_energy*1e6 - supply*idle)
+set power_value = "$&power_uw"
 
 * Decisions 1, 3, 5 and 7 are the 1 mV ones, each flipping out; 5 and 7 follow a 0.9 V input.
 meas tran clock1 when v(clk)=$half rise=2 > /dev/null
@@ -206,15 +256,36 @@ noise v(sense) vnoise dec 20 1k $bandwidth_value
 let noise_uv = inoise_total*1e6
 set noise_value = "$&noise_uv"
 
+* TAIL HEADROOM
+* Drain voltage above saturation of both current sinks at the same operating point, with the main
+* pair 50 mV below V_CMT and the integrator 10 mV below it. The sinks' own vdss is read, so this
+* needs the schematic netlist.
+alterparam vmaincm = 0.55
+alterparam vauxcm = 0.59
+reset
+op
+let margin = 0*vector(2)
+let margin[0] = v(xdut.sinkm) - @n.xdut.xsinkm.nsg13_lv_nmos[vdss]
+let margin[1] = v(xdut.sinka) - @n.xdut.xsinka.nsg13_lv_nmos[vdss]
+let tail_margin_mv = 1e3*vecmin(margin)
+set margin_value = "$&tail_margin_mv"
+
 echo "k = $k_value"
-echo "k_low = $k_low_value"
-echo "k_high = $k_high_value"
+echo "k_main_low = $k_main_low_value"
+echo "k_main_high = $k_main_high_value"
+echo "k_int_low = $k_int_low_value"
+echo "k_int_high = $k_int_high_value"
+echo "k_spread_pct = $k_spread_value"
 echo "offset_mv = $offset_mv_value"
 echo "decide_ns = $decide_value"
 echo "wrong_decisions = $wrong_value"
 echo "idle_na = $idle_value"
+echo "power_uw = $power_value"
 echo "integration_ns = $integration_value"
 echo "noise_uv = $noise_value"
+echo "kick_cm_mv = $kick_cm_value"
+echo "kick_diff_mv = $kick_diff_value"
+echo "tail_margin_mv = $margin_value"
 .endc
 
 .end
