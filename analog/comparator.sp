@@ -7,16 +7,16 @@ xclk2n clki clkb vss vss sg13_lv_nmos w=1u l=0.13u $ drives the tail switches an
 xclk2p clki clkb vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * TAIL BIAS
-* The reference runs all the time (0.75 to 1.1 uA over the corners). A long PMOS with its gate
-* at vss sets it, so no megohm resistor is needed, and the tails mirror it only while clk is high.
-xbiasp bias vss vdd vdd sg13_lv_pmos w=0.15u l=6u $ 0.95 uA at typ
-xbiasn bias bias vss vss sg13_lv_nmos w=2u l=1u $ one finger of the sinks
+* The reference runs all the time. A long PMOS with its gate at vss sets it, so no megohm
+* resistor is needed, and the sinks mirror it only while clk is high.
+xbiasp bias vss vdd vdd sg13_lv_pmos w=0.15u l=12u $ 0.38 to 0.56 uA over the corners
+xbiasn bias bias vss vss sg13_lv_nmos w=1.25u l=1u $ each 2u finger of a sink takes 1.6 times its current
 
 * TAILS
 * Each pair has its own saturated current sink, so the common mode of one input cannot steer
 * current into the other pair. k follows the ratio of the sinks, 7 fingers to 12.
 * The switches sit above the sinks so that the sinks' drains, not the bias line, take the clock.
-xswitchm tailm clki sinkm vss sg13_lv_nmos w=4u l=0.13u $ 6 mV drop at slow
+xswitchm tailm clki sinkm vss sg13_lv_nmos w=4u l=0.13u $ a few mV of drop at slow
 xsinkm sinkm bias vss vss sg13_lv_nmos w=24u l=1u ng=12 $ wide for matching and a low saturation voltage
 xswitcha taila clki stopa vss sg13_lv_nmos w=4u l=0.13u
 xstopa stopa pass sinka vss sg13_lv_nmos w=4u l=0.13u
@@ -34,8 +34,8 @@ xauxn auxdp auxn taila vss sg13_lv_nmos w=7u l=1u ng=7
 
 * AUXILIARY FREEZE
 * Once either latch output falls, the auxiliary pair is cut from the latch and from its sink.
-* Otherwise its drains and source run down to vss with the main pair's and its wide channel
-* pulls about 50 mV of common mode off the integrator capacitors before the charge comes back.
+* Otherwise its drains and source follow the main pair's down to vss, and the channel that forms
+* under its whole gate draws common-mode charge off the integrator until the next reset.
 xpassn auxdn pass dn vss sg13_lv_nmos w=2u l=0.13u
 xpassp auxdp pass dp vss sg13_lv_nmos w=2u l=0.13u
 xpassp1 passmid raise vdd vdd sg13_lv_pmos w=1u l=0.13u
