@@ -22,7 +22,8 @@ Serious findings
        c > 1.89 and an unstable loop, and -60 mV gives c = 0.1.
      - Only differential charge reaches C_INT, whose common mode is held at V_CMT within 10 mV. k is measured at the corner
        and the model takes the measured value. c must stay within 0.6 to 1.6.
-     - ``comparator`` bench: ``k``, ``k_low`` and ``k_high`` at V_CMT and V_CMT ± 30 mV. ``integrator`` bench:
+     - ``comparator`` bench: ``k`` at V_CMT, ``k_main_low``, ``k_main_high``, ``k_int_low``, ``k_int_high`` and
+       ``k_spread_pct`` with the main pair at V_CMT ± 50 mV and the integrator at V_CMT ± 10 mV. ``integrator`` bench:
        ``cm_error_mv``. ``converter`` bench: ``int_cm_error_mv`` on transistors (own row, at most 10 mV). The model is not
        built yet.
    * - R2

@@ -45,15 +45,24 @@ The plot is the `converter` record at typ from the same run (schematic), drawn b
 |---|---|---|---|---|---|
 | Analog and reference power of the whole converter (logic excluded) | | 5.79 µW | 4.86 µW | 7.50 µW | `converter` |
 | Integrator common mode against V_CMT, sine record | ≤ 10 mV | 2.7 | 1.1 | 5.0 | `converter` |
-| Comparator decision for 1 mV | ≤ 15 ns | 3.2 | 5.5 | 2.4 | `comparator` |
-| Comparator input noise, estimate from .noise | ≤ 300 µV | 184 | 141 | 239 | `comparator` |
-| k = gm_aux/gm_main at V_CMT (at V_CMT − 30 mV, + 30 mV) | about 0.53 | 0.55 (0.33, 0.88) | 0.56 (0.28, 1.02) | 0.55 (0.36, 0.80) | `comparator` |
+| Comparator decision for 1 mV † | ≤ 15 ns | 4.7 | 6.9 | 3.8 | `comparator` |
+| Comparator input noise, estimate from .noise † | ≤ 300 µV | 205 | 154 | 262 | `comparator` |
+| k = gm_aux/gm_main with both inputs at V_CMT † | about 0.53 | 0.529 | 0.519 | 0.535 | `comparator` |
+| Largest change of k, main pair at V_CMT ± 50 mV or integrator at V_CMT ± 10 mV † | ≤ 25 % | 3.2 % | 3.8 % | 3.4 % | `comparator` |
+| k over 10 mismatch samples at slow (least to greatest) † | within 25 % of typ | | 0.502 to 0.535 | | `comparator` |
+| Comparator power at 1 MS/s, static bias included † | about 4 µW at typ | 5.13 µW | 3.80 µW | 7.48 µW | `comparator` |
+| Comparator tail margin above saturation, main pair at V_CMT − 50 mV † | ≥ 100 mV at slow | 168 | 116 | 223 | `comparator` |
 | Integrator pole a, restore loss included (share ratio 0.889) | about 0.89 | 0.878 | 0.882 | 0.878 | `integrator` |
 | Top-plate attenuation alpha | | 0.962 | 0.963 | 0.960 | `dac` |
 | Sampler on-resistance, 0 to 1 V | ≤ 500 Ω | 172 | 300 | 145 | `sampler` |
 
-From the block figures, c = alpha k G (1 − a), with a the share ratio (0.889), is 1.11 at typ, 1.10 at slow and 1.02 at fast, inside the 0.6 to 1.6 that the loop
-needs. The common-mode sensitivity of k is large (about ±20 % per 10 mV), so the integrator's common-mode hold matters.
+† These rows come from our design runs of the `comparator` bench on the schematic after the comparator got a separate
+tail for each pair (`doc/notes/comparator-common-mode.md`), not from the sign-off run. The converter rows above were made
+with the first cut's comparator.
+
+From the block figures, c = alpha k G (1 − a), with a the share ratio (0.889), is 1.06 at typ, 1.02 at slow and 1.00 at fast,
+inside the 0.6 to 1.6 that the loop needs. k now moves by less than 4 % over the input common-mode range and the
+integrator's ±10 mV.
 
 The whole converter costs 50.6 s of CPU per conversion at typ (66.7 s at slow, 49.7 s at fast) with ngspice's default relative
 tolerance, as measured by the `converter` bench in the same run, where up to 16 simulations shared 8 cores. `.ci/run` took 51

@@ -27,3 +27,6 @@ v^2 = S_in / (2 T), and by their gm/I. With a strong tail, narrow pairs in stron
 
 The estimate is now 141, 184 and 239 uV at slow, typ and fast. Decisions take 5.5 ns at slow, inside the
 15 ns budget.
+
+The tail and the output loads changed when each pair got its own sink. The figures of the present design are in
+`comparator-common-mode.md`.
