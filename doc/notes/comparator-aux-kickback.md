@@ -30,5 +30,28 @@ about 0.39 V between gate and source at slow, which takes a low current density 
 - The pair was shrunk to 7 µm by 1 µm and runs at about three times the main pair's current density.
   Its sink then still has 0.1 V of margin at slow with the integrator at V_CMT − 10 mV.
 
-The final figures are in the note on the comparator's common mode. They are below the first cut's at
-every corner. The differential part stays below 0.001 mV without mismatch, as before.
+The final `kick_cm_mv` is 9.8, 8.1 and 12.4 mV at typ, slow and fast (see the note on the
+comparator's common mode), below the first cut's at every corner. The differential part stays below
+0.001 mV without mismatch, as before.
+
+## Effect on the integrator bench
+
+The `integrator` bench (schematic), which clocks the comparator on the held integrator, with the
+first cut and with the present comparator:
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| `cm_error_mv`, first cut | 2.35 | 2.72 | 2.82 |
+| `cm_error_mv`, present | 2.50 | 2.48 | 2.87 |
+| `leak_mv_per_us`, first cut | 0.015 | 0.025 | 0.101 |
+| `leak_mv_per_us`, present | 0.007 | 0.070 | 0.050 |
+| `first_step_mv`, first cut | −0.004 | 0.066 | −0.009 |
+| `first_step_mv`, present | −0.010 | 0.192 | 0.104 |
+
+The step left by the first comparison after the long reset between conversions has grown to 0.19 mV
+at slow, with 81 mV held on the integrator. In the long reset the auxiliary pair's floating source
+creeps up to 0.45 V and its drains to 0.70 to 0.72 V, against 0.38 V and 0.64 to 0.66 V after the
+short reset between comparisons. With unequal gates the two halves of the pair then hold different
+channel charge in the two states. Resetting the drains to vdd as well brought the step only to
+0.18 mV (slow, a trial schematic), so it was left out. The model has to carry the step, as before.
+

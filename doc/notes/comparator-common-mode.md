@@ -30,7 +30,9 @@ fingers to 12) and by the pairs' gm/I.
 
 - The bias is a 0.15 µm by 12 µm PMOS with its gate at vss, feeding a diode-connected NMOS that the
   two sinks mirror. It draws 0.48 µA at typ all the time, which is the comparator's idle current.
-  A resistor for the same current would need about 7000 squares of rppd.
+  A resistor for the same current would need about 7000 squares of rppd. The cell has no enable, and
+  the sinks' gates must already sit at their level on the first clock edge of a conversion, so the
+  reference is not switched off between conversions.
 - A clock switch sits above each sink. The sinks' drains take the clock edges, and the bias line
   stays quiet.
 - The binding case is slow (ss, 1.08 V, −40 C) with the main pair at V_CMT − 50 mV. The pairs use
@@ -93,6 +95,8 @@ to 1.6.
   node to about 0.5 V, and the bias adds 0.58 µW. A main pair of 22.5 µm with a third less current
   brought the power to 4.20 µW at typ, but its noise estimate rose to 240 µV at typ, which leaves too
   little for fast.
+- The first comparison after the long reset between conversions leaves a larger step on the
+  integrator than before, 0.19 mV at slow (see the note on the auxiliary pair's kickback).
 - `tail_margin_mv` reads the sinks' vdss by instance name, so it needs the schematic netlist
   (`--schematic` once a layout exists).
 - The main pair is now 37.5 µm by 1 µm per side on each top plate. The `dac` bench still loads
