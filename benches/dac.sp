@@ -75,11 +75,13 @@ xdac vinp vinn bootp bootn track sample_top vref vtopp vtopn vcmt
 + vdd 0 dac
 
 * NEXT STAGE
-* Comparator main-pair gate and residue-amplifier input gate on each top plate, and the route to them.
-xcomparatorp 0 vtopp 0 0 sg13_lv_nmos w=2u l=0.26u
-xcomparatorn 0 vtopn 0 0 sg13_lv_nmos w=2u l=0.26u
-xamplifierp 0 vtopp 0 0 sg13_lv_nmos w=1.5u l=0.26u
-xamplifiern 0 vtopn 0 0 sg13_lv_nmos w=1.5u l=0.26u
+* The comparator in its reset phase, with the integrator inputs at V_CMT, and the residue
+* amplifier's input gates, whose drains and sources the amplifier clamps to V_CMT while
+* the comparisons run. The routes to them add 5 fF per side.
+xcomparator vtopn vtopp vcmt vcmt low cmp_out vdd 0 comparator
+xlogic cmp_out 0 cparasitic c=5f
+xamplifierp vcmt vtopp vcmt 0 sg13_lv_nmos w=8u l=0.5u ng=2
+xamplifiern vcmt vtopn vcmt 0 sg13_lv_nmos w=8u l=0.5u ng=2
 xroutep vtopp 0 cparasitic c=5f
 xrouten vtopn 0 cparasitic c=5f
 

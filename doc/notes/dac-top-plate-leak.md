@@ -19,3 +19,9 @@ settling set how far (same bench, schematic):
 
 We took 5 um x 0.25 um. With it the `dac` bench gives a settling time of 3.47, 4.30 and 2.53 ns at typ, slow and fast, and
 a drift of 0.076 LSB at the crossing.
+
+The figures above were taken with the bench's old next-stage load, a 2 um x 0.26 um NMOS gate per side standing in for the
+comparator. The bench now loads the top plates with the comparator cell itself in its reset phase and with the residue
+amplifier's input gates clamped as in the comparisons. With that load, at the same crossing, the first cut's 8 um x 0.13 um
+PMOS drifts 0.101 LSB and the 5 um x 0.25 um PMOS 0.006 LSB, and alpha is 0.90 at typ instead of 0.96, because the
+comparator's main pair is now 37.5 um x 1 um.
