@@ -22,11 +22,37 @@ Xpb y b vdd vdd sg13_lv_pmos w=0.6u l=0.3u
 .subckt ra_amp inp inn resp resn vcmt vb on on_b clamp vdd vss
 
 * input pair
-Xinp outn inp src vss sg13_lv_nmos w=8u l=0.5u ng=2    ; weak inversion near the bias core density, gm about 60 uS
-Xinn outp inn src vss sg13_lv_nmos w=8u l=0.5u ng=2    ; two fingers halve the drain junction on the output
+* Each side is two 4 um halves placed ABBA.
+Xinp1 outn inp src vss sg13_lv_nmos w=4u l=0.5u ng=2    ; weak inversion near the bias core density, gm about 60 uS per side
+Xinn1 outp inn src vss sg13_lv_nmos w=4u l=0.5u ng=2    ; drains between the fingers keep the output junction small
+Xinn2 outp inn src vss sg13_lv_nmos w=4u l=0.5u ng=2
+Xinp2 outn inp src vss sg13_lv_nmos w=4u l=0.5u ng=2
 
 * tail
-Xtail tsw vb vss vss sg13_lv_nmos w=13.8u l=4u    ; 1.15 times the bias diode, long for matching
+* 23 units of 0.6 um, interleaved with the 20 units of the V_B diode: 1.15 times its current, long for matching
+Xtail1 tsw vb vss vss sg13_lv_nmos w=0.6u l=4u
+Xtail2 tsw vb vss vss sg13_lv_nmos w=0.6u l=4u
+Xtail3 tsw vb vss vss sg13_lv_nmos w=0.6u l=4u
+Xtail4 tsw vb vss vss sg13_lv_nmos w=0.6u l=4u
+Xtail5 tsw vb vss vss sg13_lv_nmos w=0.6u l=4u
+Xtail6 tsw vb vss vss sg13_lv_nmos w=0.6u l=4u
+Xtail7 tsw vb vss vss sg13_lv_nmos w=0.6u l=4u
+Xtail8 tsw vb vss vss sg13_lv_nmos w=0.6u l=4u
+Xtail9 tsw vb vss vss sg13_lv_nmos w=0.6u l=4u
+Xtail10 tsw vb vss vss sg13_lv_nmos w=0.6u l=4u
+Xtail11 tsw vb vss vss sg13_lv_nmos w=0.6u l=4u
+Xtail12 tsw vb vss vss sg13_lv_nmos w=0.6u l=4u
+Xtail13 tsw vb vss vss sg13_lv_nmos w=0.6u l=4u
+Xtail14 tsw vb vss vss sg13_lv_nmos w=0.6u l=4u
+Xtail15 tsw vb vss vss sg13_lv_nmos w=0.6u l=4u
+Xtail16 tsw vb vss vss sg13_lv_nmos w=0.6u l=4u
+Xtail17 tsw vb vss vss sg13_lv_nmos w=0.6u l=4u
+Xtail18 tsw vb vss vss sg13_lv_nmos w=0.6u l=4u
+Xtail19 tsw vb vss vss sg13_lv_nmos w=0.6u l=4u
+Xtail20 tsw vb vss vss sg13_lv_nmos w=0.6u l=4u
+Xtail21 tsw vb vss vss sg13_lv_nmos w=0.6u l=4u
+Xtail22 tsw vb vss vss sg13_lv_nmos w=0.6u l=4u
+Xtail23 tsw vb vss vss sg13_lv_nmos w=0.6u l=4u
 * The switch sits on the drain: the tail keeps its channel while off, so V_B sees no kick.
 Xtsw src on tsw vss sg13_lv_nmos w=1u l=0.13u    ; under 10 mV drop at 5 uA
 
@@ -68,14 +94,49 @@ Xwsrc src vss cparasitic c=2f
 
 * constant-gm core, K = 8
 Xmn1 nb nb vss vss sg13_lv_nmos w=16u l=1u    ; weak inversion, 16 um2 against the offset of the pair
-Xmn2 n2 nb ns vss sg13_lv_nmos w=16u l=1u m=8    ; K = 8, ln K = 2.08
-Xres ns vss vss rppd w=0.5u l=85u    ; 44 kOhm sets 1.6 uA at typ
+* K = 8 (ln K = 2.08), eight units around Xmn1
+Xmn2a n2 nb ns vss sg13_lv_nmos w=16u l=1u
+Xmn2b n2 nb ns vss sg13_lv_nmos w=16u l=1u
+Xmn2c n2 nb ns vss sg13_lv_nmos w=16u l=1u
+Xmn2d n2 nb ns vss sg13_lv_nmos w=16u l=1u
+Xmn2e n2 nb ns vss sg13_lv_nmos w=16u l=1u
+Xmn2f n2 nb ns vss sg13_lv_nmos w=16u l=1u
+Xmn2g n2 nb ns vss sg13_lv_nmos w=16u l=1u
+Xmn2h n2 nb ns vss sg13_lv_nmos w=16u l=1u
+* 44 kOhm sets 1.6 uA at typ. Four equal segments, each 21.05 um so that the two extra head
+* resistances (2 x 70 Ohm per segment) leave the total of one 85 um bar.
+Xres1 ns res1 vss rppd w=0.5u l=21.05u
+Xres2 res1 res2 vss rppd w=0.5u l=21.05u
+Xres3 res2 res3 vss rppd w=0.5u l=21.05u
+Xres4 res3 vss vss rppd w=0.5u l=21.05u
 Xmp1 nb pg vdd vdd sg13_lv_pmos w=1.4u l=2.8u    ; strong inversion, 4 um2 for the mirror
 Xmp2 pg pg vdd vdd sg13_lv_pmos w=1.4u l=2.8u
 
 * V_B branch, twice the core current
-Xmp3 vbp pg vdd vdd sg13_lv_pmos w=1.4u l=2.8u m=2
-Xmn3 vbp vbp vss vss sg13_lv_nmos w=12u l=4u    ; moderate inversion, its gm sets the settling of C_B
+Xmp3a vbp pg vdd vdd sg13_lv_pmos w=1.4u l=2.8u
+Xmp3b vbp pg vdd vdd sg13_lv_pmos w=1.4u l=2.8u
+* 20 units of 0.6 um (12 um in all), the unit of the amplifier tail: moderate inversion,
+* its gm sets the settling of C_B
+Xmn3_1 vbp vbp vss vss sg13_lv_nmos w=0.6u l=4u
+Xmn3_2 vbp vbp vss vss sg13_lv_nmos w=0.6u l=4u
+Xmn3_3 vbp vbp vss vss sg13_lv_nmos w=0.6u l=4u
+Xmn3_4 vbp vbp vss vss sg13_lv_nmos w=0.6u l=4u
+Xmn3_5 vbp vbp vss vss sg13_lv_nmos w=0.6u l=4u
+Xmn3_6 vbp vbp vss vss sg13_lv_nmos w=0.6u l=4u
+Xmn3_7 vbp vbp vss vss sg13_lv_nmos w=0.6u l=4u
+Xmn3_8 vbp vbp vss vss sg13_lv_nmos w=0.6u l=4u
+Xmn3_9 vbp vbp vss vss sg13_lv_nmos w=0.6u l=4u
+Xmn3_10 vbp vbp vss vss sg13_lv_nmos w=0.6u l=4u
+Xmn3_11 vbp vbp vss vss sg13_lv_nmos w=0.6u l=4u
+Xmn3_12 vbp vbp vss vss sg13_lv_nmos w=0.6u l=4u
+Xmn3_13 vbp vbp vss vss sg13_lv_nmos w=0.6u l=4u
+Xmn3_14 vbp vbp vss vss sg13_lv_nmos w=0.6u l=4u
+Xmn3_15 vbp vbp vss vss sg13_lv_nmos w=0.6u l=4u
+Xmn3_16 vbp vbp vss vss sg13_lv_nmos w=0.6u l=4u
+Xmn3_17 vbp vbp vss vss sg13_lv_nmos w=0.6u l=4u
+Xmn3_18 vbp vbp vss vss sg13_lv_nmos w=0.6u l=4u
+Xmn3_19 vbp vbp vss vss sg13_lv_nmos w=0.6u l=4u
+Xmn3_20 vbp vbp vss vss sg13_lv_nmos w=0.6u l=4u
 
 * enable
 * The series switch blocks the subthreshold current of the long K-times device, about 1.4 uA
