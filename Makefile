@@ -2,7 +2,7 @@
 BUILD := build
 RTL := rtl/nssar_clock_gate.sv rtl/nssar_ctrl.sv
 
-.PHONY: all rtl test signoff converter clean
+.PHONY: all rtl test signoff converter layout clean
 
 all: rtl
 
@@ -11,6 +11,11 @@ rtl: $(BUILD)/rtl/nssar_cosim.vvp
 $(BUILD)/rtl/nssar_cosim.vvp: $(RTL) tb/nssar_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
+
+# The script writes build/gds/ra_core.gds. It always runs, because it takes seconds.
+layout:
+	mkdir -p $(BUILD)/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ra_core.py
 
 test: rtl
 	python3 -m pytest -q tests
