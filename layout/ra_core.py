@@ -17,7 +17,7 @@ PORTS = ["inp", "inn", "resp", "resn", "vcmt", "clk", "amp_en", "res_rst", "bias
 
 GAP = 0.4           # between the active areas of neighbouring devices
 TAP_GAP = 1.0
-PITCH = 0.41        # Metal3 tracks and Metal4 trunks, 0.2 wide
+PITCH = 0.41        # Metal3 tracks, 0.2 wide
 ROW_MARGIN = 0.5
 QUIET = {"outp", "outn", "resp", "resn", "src", "inp", "inn", "vb"}    # wider spaces to their neighbours
 
@@ -110,7 +110,8 @@ def space(width):
 
 
 def tail_rows():
-    # Tail units (A) and V_B diode units (B) on a checkerboard of 4 x 11, one dummy.
+    # A checkerboard of 4 x 11 places holds 22 tail and 22 V_B diode units. One diode place becomes the
+    # 23rd tail unit and one a dummy, for 23:20.
     rows = []
     for r in range(4):
         units = []
@@ -132,13 +133,8 @@ def rows():
     mirror_dummy = pmos("dummy.mirror", 1.4, 2.8, "vdd", "vdd", "vdd")
     core_dummy = nmos("dummy.core", 16, 1, "vss", "vss", "vss")
     mn2 = [nmos(f"mn2{k}", 16, 1, "ns", "nb", "n2") for k in "abcdefgh"]
+    # Rows from the bottom. The logic sits next to the amplifier, whose switch nets toggle every conversion.
     return [
-        # clock-loss timers
-        [tap(), pmos("loss.hw", 0.15, 80, "vdd", "vss", "loss.hs"), tap()],
-        [tap(), pmos("loss.lw", 0.15, 80, "vdd", "vss", "loss.ls"), tap()],
-        # logic and the clock-loss timer capacitors
-        logic_n + [mim("hc", 8.5, "loss.th", "vss"), mim("lc", 8.5, "loss.tl", "vss")],
-        logic_p,
         # bias mirrors, start-up and hold switch
         [tap(), mirror_dummy,
          pmos("mp3a", 1.4, 2.8, "vdd", "pg", "vbp"), pmos("mp1", 1.4, 2.8, "vdd", "pg", "nb"),
@@ -179,6 +175,12 @@ def rows():
          load_dummy,
          pmos("sop_p", 0.5, 0.13, "outp", "amp_on_b", "resp"), pmos("son_p", 0.5, 0.13, "outn", "amp_on_b", "resn"),
          tap()],
+        # logic
+        logic_n,
+        logic_p,
+        # clock-loss timers and their capacitors
+        [tap(), pmos("loss.hw", 0.15, 80, "vdd", "vss", "loss.hs"), tap(), mim("hc", 8.5, "loss.th", "vss")],
+        [tap(), pmos("loss.lw", 0.15, 80, "vdd", "vss", "loss.ls"), tap(), mim("lc", 8.5, "loss.tl", "vss")],
     ]
 
 
@@ -272,8 +274,14 @@ def add_mos(row, x, device):
     row.draw("GatPoly", contact_x - 0.15, contact_y - 0.15, contact_x + 0.15, contact_y + 0.15)
     row.draw("Cont", contact_x - 0.08, contact_y - 0.08, contact_x + 0.08, contact_y + 0.08)
     row.draw("Metal1", contact_x - 0.155, contact_y - 0.155, contact_x + 0.155, contact_y + 0.155)
-    row.draw("Via1", contact_x - 0.095, contact_y - 0.095, contact_x + 0.095, contact_y + 0.095)
-    row.stubs.append((gate, contact_x, contact_y, "up", "Metal2"))
+    if gate == second and ng == 1:
+        # diode: gate to drain in Metal1, so no gate track
+        drain_x = x + strips[1]
+        row.draw("Metal1", drain_x - 0.08, 0, drain_x + 0.08, contact_y + 0.08)
+        row.draw("Metal1", contact_x, contact_y - 0.08, drain_x, contact_y + 0.08)
+    else:
+        row.draw("Via1", contact_x - 0.095, contact_y - 0.095, contact_x + 0.095, contact_y + 0.095)
+        row.stubs.append((gate, contact_x, contact_y, "up", "Metal2"))
 
     if kind == "pmos":
         row.wells.append(cell.dbbox_per_layer(layout.layer(*LAYERS["NWell"])).moved(x, 0))
@@ -387,7 +395,7 @@ def spread(nets, start, pitch):
 built = [build_row(devices) for devices in rows()]
 
 tracks = []       # net, y, stub x positions
-occupied = []     # Metal4 in use, as x, bottom, top
+occupied = []     # Metal4 in use, as x, bottom, top, net
 keepouts = []
 cursor = 0.0
 for row in built:
@@ -429,16 +437,17 @@ for row in built:
                 via = "Via2" if layer == "Metal2" else "Via3"
                 box(layer, x - 0.1, min(y, track_y) - 0.145, x + 0.1, max(y, track_y) + 0.145)
                 if layer == "Metal4":
-                    occupied.append((x, min(y, track_y) - 0.145, max(y, track_y) + 0.145))
+                    occupied.append((x, min(y, track_y) - 0.145, max(y, track_y) + 0.145, net))
                 square(via, x, track_y, 0.095)
             tracks.append((net, track_y, [s[0] for s in stubs]))
 
 # TRUNKS ON METAL4
 # A net on more than one track gets a vertical trunk in the free Metal4 column nearest the middle of
-# its stubs, searched outwards in 0.5 um steps. Quiet nets choose first.
-def column_free(x, bottom, top_end):
-    for other_x, other_bottom, other_top in occupied:
-        if abs(x - other_x) < 0.5 and bottom < other_top + 0.3 and top_end > other_bottom - 0.3:
+# its stubs, searched outwards in 0.5 um steps. Quiet nets choose first and keep 6 um to others.
+def column_free(x, bottom, top_end, net):
+    for other_x, other_bottom, other_top, other in occupied:
+        clearance = 6.0 if QUIET & {net, other} else 0.5
+        if abs(x - other_x) < clearance and bottom < other_top + 0.3 and top_end > other_bottom - 0.3:
             return False
     for keepout in keepouts:
         if keepout.left - 0.3 < x < keepout.right + 0.3 and bottom < keepout.top and top_end > keepout.bottom:
@@ -460,10 +469,10 @@ for net in trunk_nets:
     middle = grid(stub_xs[len(stub_xs) // 2])
     for step in range(1000):
         x = middle + 0.5 * ((step + 1) // 2) * (1 if step % 2 else -1)
-        if column_free(x, bottom, top_end):
+        if column_free(x, bottom, top_end, net):
             break
     trunk_x[net] = x
-    occupied.append((x, bottom, top_end))
+    occupied.append((x, bottom, top_end, net))
 
 for net, track_y, xs in tracks:
     ends = xs + ([trunk_x[net]] if net in trunk_x else [])
