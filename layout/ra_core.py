@@ -19,7 +19,7 @@ GAP = 0.4           # between the active areas of neighbouring devices
 TAP_GAP = 1.0
 PITCH = 0.41        # Metal3 tracks, 0.2 wide
 ROW_MARGIN = 0.5
-QUIET = {"outp", "outn", "resp", "resn", "src", "inp", "inn", "vb"}    # wider spaces to their neighbours
+QUIET = {"outp", "outn", "resp", "resn", "src", "inp", "inn", "vb", "clk", "loss.c1", "loss.c2"}    # wider spaces
 
 
 # DEVICES OF THE ROWS
@@ -63,33 +63,8 @@ def activ_width(device):
     return cell.dbbox_per_layer(layout.layer(*LAYERS["Activ"])).width()
 
 
-def logic_rows():
-    # NMOS and PMOS of a gate share a column, in signal order, with the clock-loss detector at the right
-    # end above the drain of its timers.
-    columns = [
-        ("tap", "tap"),
-        *inverter("ai", "amp_en", "amp_n"), *nor("ag", "amp_n", "lost", "amp_on"), *inverter("ab", "amp_on", "amp_on_b"),
-        *inverter("ri", "res_rst", "rst_n"), *inverter("rb", "rst_n", "clamp"),
-        *inverter("hi", "bias_hold", "hold_n"), *nor("hg", "hold_n", "lost", "hold_on"),
-        *inverter("hb", "hold_on", "hold_on_b"),
-        ("tap", "tap"),
-        *inverter("bi", "bias_en", "ben_n"), *nor("bg", "ben_n", "lost_late", "bias_on"),
-        *inverter("bb", "bias_on", "bias_on_b"),
-        *inverter("dl2", "lost_b", "lost_late"), *inverter("dl1", "lost", "lost_b"),
-        *inverter("lb", "lost_n", "lost"), *inverter("lo", "lost_n", "clock_lost"),
-        *nor("lr", "lost_clear", "lost_n", "held"), *nor("ls", "dead", "held", "lost_n"),
-        ("tap", "tap"),
-        *nand("dead", "loss.thb", "loss.tlb", "dead"),
-        *inverter("loss.li", "loss.tl", "loss.tlb"),
-        (None, pmos("loss.lk", 0.15, 1, "vdd", "loss.tlb", "loss.tl")),
-        (nmos("loss.lr", 0.3, 0.13, "vss", "loss.c2", "loss.tl"), pmos("loss.ls", 0.15, 0.13, "loss.ls", "loss.c2", "loss.tl")),
-        *inverter("loss.i2", "loss.c1", "loss.c2", 0.15, 0.3),
-        *inverter("loss.i1", "clk", "loss.c1", 0.15, 0.3),
-        (nmos("loss.hr", 0.3, 0.13, "vss", "loss.c1", "loss.th"), pmos("loss.hs", 0.15, 0.13, "loss.hs", "loss.c1", "loss.th")),
-        (None, pmos("loss.hk", 0.15, 1, "vdd", "loss.thb", "loss.th")),
-        *inverter("loss.hi", "loss.th", "loss.thb"),
-        ("tap", "tap"),
-    ]
+def logic_rows(columns):
+    # NMOS and PMOS of a gate share a column
     lower, upper = [], []
     for n, p in columns:
         if n == "tap":
@@ -103,6 +78,39 @@ def logic_rows():
             else:
                 row += [space(width + GAP)]
     return lower, upper
+
+
+def gating_columns():
+    return [
+        ("tap", "tap"),
+        *inverter("ai", "amp_en", "amp_n"), *nor("ag", "amp_n", "lost", "amp_on"), *inverter("ab", "amp_on", "amp_on_b"),
+        *inverter("ri", "res_rst", "rst_n"), *inverter("rb", "rst_n", "clamp"),
+        *inverter("hi", "bias_hold", "hold_n"), *nor("hg", "hold_n", "lost", "hold_on"),
+        *inverter("hb", "hold_on", "hold_on_b"),
+        ("tap", "tap"),
+        *inverter("bi", "bias_en", "ben_n"), *nor("bg", "ben_n", "lost_late", "bias_on"),
+        *inverter("bb", "bias_on", "bias_on_b"),
+        *inverter("dl2", "lost_b", "lost_late"), *inverter("dl1", "lost", "lost_b"),
+        *inverter("lb", "lost_n", "lost"), *inverter("lo", "lost_n", "clock_lost"),
+        *nor("lr", "lost_clear", "lost_n", "held"), *nor("ls", "dead", "held", "lost_n"),
+        ("tap", "tap"),
+    ]
+
+
+def clock_loss_columns():
+    return [
+        ("tap", "tap"),
+        *nand("dead", "loss.thb", "loss.tlb", "dead"),
+        *inverter("loss.li", "loss.tl", "loss.tlb"),
+        (None, pmos("loss.lk", 0.15, 1, "vdd", "loss.tlb", "loss.tl")),
+        (nmos("loss.lr", 0.3, 0.13, "vss", "loss.c2", "loss.tl"), pmos("loss.ls", 0.15, 0.13, "loss.ls", "loss.c2", "loss.tl")),
+        *inverter("loss.i2", "loss.c1", "loss.c2", 0.15, 0.3),
+        *inverter("loss.i1", "clk", "loss.c1", 0.15, 0.3),
+        (nmos("loss.hr", 0.3, 0.13, "vss", "loss.c1", "loss.th"), pmos("loss.hs", 0.15, 0.13, "loss.hs", "loss.c1", "loss.th")),
+        (None, pmos("loss.hk", 0.15, 1, "vdd", "loss.thb", "loss.th")),
+        *inverter("loss.hi", "loss.th", "loss.thb"),
+        ("tap", "tap"),
+    ]
 
 
 def space(width):
@@ -127,7 +135,8 @@ def tail_rows():
 
 
 def rows():
-    logic_n, logic_p = logic_rows()
+    gating_n, gating_p = logic_rows(gating_columns())
+    loss_n, loss_p = logic_rows(clock_loss_columns())
     amp_dummy = nmos("dummy.in", 4, 0.5, "vss", "vss", "vss", ng=2)
     load_dummy = pmos("dummy.load", 0.25, 1, "vdd", "vdd", "vdd")
     mirror_dummy = pmos("dummy.mirror", 1.4, 2.8, "vdd", "vdd", "vdd")
@@ -175,12 +184,16 @@ def rows():
          load_dummy,
          pmos("sop_p", 0.5, 0.13, "outp", "amp_on_b", "resp"), pmos("son_p", 0.5, 0.13, "outn", "amp_on_b", "resn"),
          tap()],
-        # logic
-        logic_n,
-        logic_p,
+        # trip latch and the gating of the amplifier and bias controls
+        gating_n,
+        gating_p,
+        # clock-loss detector
+        loss_n,
+        loss_p,
         # clock-loss timers and their capacitors
-        [tap(), pmos("loss.hw", 0.15, 80, "vdd", "vss", "loss.hs"), tap(), mim("hc", 8.5, "loss.th", "vss")],
-        [tap(), pmos("loss.lw", 0.15, 80, "vdd", "vss", "loss.ls"), tap(), mim("lc", 8.5, "loss.tl", "vss")],
+        # The timer node carries the weak current each clock, so its drain faces the detector.
+        [mim("hc", 8.5, "loss.th", "vss"), tap(), pmos("loss.hw", 0.15, 80, "loss.hs", "vss", "vdd"), tap()],
+        [mim("lc", 8.5, "loss.tl", "vss"), tap(), pmos("loss.lw", 0.15, 80, "loss.ls", "vss", "vdd"), tap()],
     ]
 
 
