@@ -19,7 +19,10 @@ GAP = 0.4           # between the active areas of neighbouring devices
 TAP_GAP = 1.0
 PITCH = 0.41        # Metal3 tracks, 0.2 wide
 ROW_MARGIN = 0.5
-QUIET = {"outp", "outn", "resp", "resn", "src", "inp", "inn", "vb", "clk", "loss.c1", "loss.c2"}    # wider spaces
+# Nets that keep wider spaces to their neighbours: the amplifier and V_B for their coupling, and the
+# clock-loss nets that switch on every clock for their energy.
+SPACED = {"outp", "outn", "resp", "resn", "src", "inp", "inn", "vb",
+          "clk", "loss.c1", "loss.c2", "loss.hs", "loss.ls"}
 
 
 # DEVICES OF THE ROWS
@@ -397,7 +400,7 @@ def spread(nets, start, pitch):
     places = {}
     position = start
     for k, net in enumerate(nets):
-        if k and (net in QUIET or nets[k - 1] in QUIET):
+        if k and (net in SPACED or nets[k - 1] in SPACED):
             position += 2 * pitch
         places[net] = position
         position += pitch
@@ -413,8 +416,9 @@ keepouts = []
 cursor = 0.0
 for row in built:
     extent = row.extent()
-    down_nets = list(dict.fromkeys(s[0] for s in row.stubs if s[3] == "down"))
-    up_nets = list(dict.fromkeys(s[0] for s in row.stubs if s[3] == "up"))
+    # spaced nets take the tracks next to the row, which keeps their stubs and trunks short
+    down_nets = sorted(dict.fromkeys(s[0] for s in row.stubs if s[3] == "down"), key=lambda net: net in SPACED)
+    up_nets = sorted(dict.fromkeys(s[0] for s in row.stubs if s[3] == "up"), key=lambda net: net not in SPACED)
 
     down_y, cursor = spread(down_nets, cursor, PITCH)
     cursor += ROW_MARGIN
@@ -456,10 +460,10 @@ for row in built:
 
 # TRUNKS ON METAL4
 # A net on more than one track gets a vertical trunk in the free Metal4 column nearest the middle of
-# its stubs, searched outwards in 0.5 um steps. Quiet nets choose first and keep 6 um to others.
+# its stubs, searched outwards in 0.5 um steps. Spaced nets choose first and keep 6 um to others.
 def column_free(x, bottom, top_end, net):
     for other_x, other_bottom, other_top, other in occupied:
-        clearance = 6.0 if QUIET & {net, other} else 0.5
+        clearance = 6.0 if SPACED & {net, other} else 0.5
         if abs(x - other_x) < clearance and bottom < other_top + 0.3 and top_end > other_bottom - 0.3:
             return False
     for keepout in keepouts:
@@ -472,7 +476,7 @@ count_by_net = {}
 for net, _, _ in tracks:
     count_by_net[net] = count_by_net.get(net, 0) + 1
 trunk_nets = [net for net in dict.fromkeys(n for n, _, _ in tracks) if count_by_net[net] > 1 or net in PORTS]
-trunk_nets.sort(key=lambda net: net not in QUIET)
+trunk_nets.sort(key=lambda net: net not in SPACED)
 
 trunk_x = {}
 for net in trunk_nets:
