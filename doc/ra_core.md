@@ -7,11 +7,11 @@ one conversion out of sixteen.
 
 ## Amplifier
 
-An NMOS pair (8 um x 0.5 um, two fingers) takes the DAC top plates directly. Its tail is a 1.15 times copy of the bias diode, with
-the enable switch on the tail's drain so that the mirror gate on C_B sees no charge kick when the amplifier starts. The loads are a
-diode-connected PMOS in parallel with a 1.32 times wider cross-coupled PMOS. The diode sets the output common mode and the cross
-pair cancels most of the output conductance, which the short input devices would otherwise set near 20. A PMOS header removes the
-supply from the loads while `amp_en` is low.
+An NMOS pair (8 um x 0.5 um per side, drawn as two 4 um halves of two fingers each) takes the DAC top plates directly. Its tail is a
+1.15 times copy of the bias diode, with the enable switch on the tail's drain so that the mirror gate on C_B sees no charge kick
+when the amplifier starts. The loads are a diode-connected PMOS in parallel with a 1.32 times wider cross-coupled PMOS. The diode
+sets the output common mode and the cross pair cancels most of the output conductance, which the short input devices would otherwise
+set near 20. A PMOS header removes the supply from the loads while `amp_en` is low.
 
 The outputs reach the single floating C_RES (cap_cmim, 5.77 um square, 51 fF) through transmission gates that are closed only while
 `amp_en` is high. In one 62.5 ns slot the stage integrates its tail current imbalance onto C_RES and the output parasitics, and the
@@ -25,9 +25,10 @@ doc/notes/ra_core-slow-switches.md).
 ## Bias
 
 A beta multiplier with K = 8 and a 44 kOhm rppd resistor sets about 1.6 uA at typ, with the diode near the current density of the
-input pair, so gm follows 1/R and the gain follows T/(R C). A PMOS mirror feeds twice that current into a 12 um x 4 um diode whose
-gate voltage is V_B. A transmission gate, closed while `bias_hold` is high, samples V_B onto C_B (cap_cmim, 2.0 pF), which drives the
-tail. `bias_hold` opens half a clock before `bias_en` stops the bias, so the hold step stays below 0.11 mV.
+input pair, so gm follows 1/R and the gain follows T/(R C). A PMOS mirror feeds twice that current into a 12 um x 4 um diode (20
+units of 0.6 um) whose gate voltage is V_B. A transmission gate, closed while `bias_hold` is high, samples V_B onto C_B (cap_cmim,
+2.0 pF), which drives the tail. `bias_hold` opens half a clock before `bias_en` stops the bias, so the hold step stays below
+0.11 mV.
 
 The core start-up injects current into the diode node while a copy of the mirror carries less than about 0.6 uA. A source follower
 charges C_B directly until V_B reaches about 90 % of its final value and then lets go, so an empty C_B settles in about 300 ns. When
@@ -93,7 +94,57 @@ integrator must restore. The input-referred offset from mismatch is about 3.3 mV
 about 150 mV in the worst of 30 samples. The amplifier's gate-drain overlap feeds the output back onto the top plates, so the gain
 depends on the top-plate capacitance (about 1 pF per side here) and the converter runs must use their own measured gain.
 
+## Layout
+
+`layout/ra_core.py` draws the core from the kit's PCells and writes `build/gds/ra_core.gds` (`make layout`). The devices stand in
+rows, NMOS and PMOS apart, with substrate and well ties at the row ends and wherever a device would lie more than 20 um from one.
+Sources and drains leave a row downwards and gates upwards, on Metal2, to Metal3 tracks in the channel next to the row. A net that
+reaches more than one channel gets a vertical Metal4 trunk near its devices. The amplifier outputs, the C_RES plates, the tail
+source, the inputs, V_B and the clock-loss nets that switch on every clock keep wider spaces to their neighbours, and other trunks
+stay 6 um from theirs. Every port is labelled on its Metal4 trunk in the top cell.
+
+The cell is 107.5 um x 265.8 um. From the bottom the rows are the bias PMOS, the bias resistor and switches, the constant-gm pair,
+C_B, the tail and V_B diode array, the input pair, the switches with C_RES, the loads, the trip latch and control gating, the
+clock-loss detector, and the two 80 um timer devices with their capacitors. The logic sits next to the amplifier because its switch
+nets toggle in every conversion.
+
+| Group | Arrangement |
+|---|---|
+| Input pair | each side is two 4 um halves of two fingers, placed A B B A between two dummies |
+| Loads | Xdiop, Xcron, Xcrop, Xdion in one row between two dummies, mirror-symmetric |
+| Tail and V_B diode | 43 units of 0.6 um x 4 um on a checkerboard of 4 x 11 places (23 tail, 20 diode, one dummy) |
+| Constant-gm pair | Xmn1 in the middle of the eight Xmn2 units, a dummy at each end |
+| PMOS mirrors | Xmp3a, Xmp1, Xcs, Xmp2, Xmp3b between two dummies |
+| Resistor | four rppd segments of 21.05 um in series |
+| C_B, C_RES | one cap_cmim each, 36.5 um and 5.77 um square |
+
+Every dummy has gate, source and drain on vss (NMOS) or vdd (PMOS). The diode-connected devices tie gate to drain in Metal1.
+
+![Layout of ra_core](ra_core_layout.png)
+
+The picture is drawn from build/gds/ra_core.gds by `klayout -zz -r layout/plot.py`, with KLAYOUT_PATH set as in `make layout`.
+
+The figures below come from one run of `signoff run signoff/ra_core.toml` on the extracted layout (capacitance only), with the
+schematic of the integrator as the load. DRC found no error, LVS matched 160 devices and 14 ports, and the extraction holds 855 fF
+of wiring capacitance.
+
+| Figure (`ra_gain`, extracted) | typ | slow | fast | Row |
+|---|---|---|---|---|
+| Gain just before a refresh (`ra_gain.gain`) | 17.20 | 16.38 | 16.66 | 13 to 24 |
+| Energy per conversion, pJ (`ra_gain.energy_pj`) | 1.47 | 0.99 | 2.19 | at most 1.5 at typ |
+| Swing memory, mV (`ra_gain.swing_diff_mv`) | 0.023 | 0.0016 | 0.57 | at most 3.5 |
+| V_B step at hold opening, mV (`ra_gain.vb_step_mv`) | -0.040 | -0.014 | -0.084 | below 0.3 |
+| Refresh conversion against the next, % (`ra_gain.refresh_gain_pct`) | 0.30 | 1.12 | -0.003 | within 1 |
+
+The gain row can't be signed off until the integrator is drawn, so it is listed in `signoff/pending`. At typ the gain is 1.29 lower
+than on the schematic with its estimated wire loads (18.49 in the same bench, with the same unit devices), whose estimate put 2 fF
+on each amplifier output where the layout has 13 fF (doc/notes/ra_core-layout-output-wiring.md). The energy at typ stays just below
+1.5 pJ only because the logic sits beside the amplifier and the nets that switch on every clock are kept short
+(doc/notes/ra_core-layout-energy.md). At slow the refresh conversion differs from the next by 1.12 %, outside its 1 % target
+(doc/notes/ra_core-layout-vb-coupling.md).
+
 ## Not yet done
 
-- The crossings outside the corners, the .noise estimate of the amplifier and the layout have not been run.
-- The energy at fast (1.76 pJ) is above 1.5 pJ. The row binds at typ only.
+- The crossings outside the corners and the .noise estimate of the amplifier have not been run.
+- On the extracted layout the refresh conversion differs from the next by 1.12 % at slow, and the cause is not confirmed.
+- The energy at fast (1.76 pJ on the schematic, 2.19 pJ on the extracted layout) is above 1.5 pJ. The row binds at typ only.
