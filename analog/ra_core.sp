@@ -103,8 +103,8 @@ Xmn2e n2 nb ns vss sg13_lv_nmos w=16u l=1u
 Xmn2f n2 nb ns vss sg13_lv_nmos w=16u l=1u
 Xmn2g n2 nb ns vss sg13_lv_nmos w=16u l=1u
 Xmn2h n2 nb ns vss sg13_lv_nmos w=16u l=1u
-* 44 kOhm sets 1.6 uA at typ. Four equal segments, each 21.05 um so that the two extra head
-* resistances (2 x 70 Ohm per segment) leave the total of one 85 um bar.
+* 44 kOhm sets 1.6 uA at typ. Four equal segments of 21.05 um: the 0.8 um taken off the body
+* makes up for the six extra 70 Ohm heads, so the total stays that of one 85 um bar.
 Xres1 ns res1 vss rppd w=0.5u l=21.05u
 Xres2 res1 res2 vss rppd w=0.5u l=21.05u
 Xres3 res2 res3 vss rppd w=0.5u l=21.05u
