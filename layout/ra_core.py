@@ -40,6 +40,10 @@ def tap():
     return ("tap",)
 
 
+def space(width):
+    return ("space", width)
+
+
 def mim(name, size, top_net, bottom_net):
     return ("cmim", name, size, top_net, bottom_net)
 
@@ -114,10 +118,6 @@ def clock_loss_columns():
         *inverter("loss.hi", "loss.th", "loss.thb"),
         ("tap", "tap"),
     ]
-
-
-def space(width):
-    return ("space", width)
 
 
 def tail_rows():
