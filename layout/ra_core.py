@@ -66,7 +66,7 @@ def nand(name, a, b, y):
 
 def activ_width(device):
     kind, _, w, l, ng = device[:5]
-    cell = pcell(kind, {"w": um(w), "l": um(l), "ng": ng})
+    cell = pcell(kind, {"w": um(w), "l": um(l), "ng": str(ng)})
     return cell.dbbox_per_layer(layout.layer(*LAYERS["Activ"])).width()
 
 
@@ -265,7 +265,7 @@ def strip_via(row, x, y):
 
 def add_mos(row, x, device):
     kind, name, w, l, ng, first, gate, second = device
-    cell = pcell(kind, {"w": um(w), "l": um(l), "ng": ng})
+    cell = pcell(kind, {"w": um(w), "l": um(l), "ng": str(ng)})
     activ = cell.dbbox_per_layer(layout.layer(*LAYERS["Activ"]))
     x = grid(x - activ.left)
     row.instances.append((cell, pya.DVector(x, 0)))
