@@ -21,7 +21,7 @@ PITCH = 0.41        # Metal3 tracks, 0.2 wide
 ROW_MARGIN = 0.5
 # Nets that keep wider spaces to their neighbours: the amplifier and V_B for their coupling, and the
 # clock-loss nets that switch on every clock for their energy.
-SPACED = {"outp", "outn", "resp", "resn", "src", "inp", "inn", "vb",
+SPACED = {"outp", "outn", "resp", "resn", "src", "inp", "inn", "vb", "vbp",
           "clk", "loss.c1", "loss.c2", "loss.hs", "loss.ls"}
 
 
