@@ -103,7 +103,7 @@ reaches more than one channel gets a vertical Metal4 trunk near its devices. The
 source, the inputs, V_B and the clock-loss nets that switch on every clock keep wider spaces to their neighbours, and other trunks
 stay 6 um from theirs. Every port is labelled on its Metal4 trunk in the top cell.
 
-The cell is 107.5 um x 265.8 um. From the bottom the rows are the bias PMOS, the bias resistor and switches, the constant-gm pair,
+The cell is 108.0 um x 271.6 um. From the bottom the rows are the bias PMOS, the bias resistor and switches, the constant-gm pair,
 C_B, the tail and V_B diode array, the input pair, the switches with C_RES, the loads, the trip latch and control gating, the
 clock-loss detector, and the two 80 um timer devices with their capacitors. The logic sits next to the amplifier because its switch
 nets toggle in every conversion.
@@ -125,26 +125,27 @@ Every dummy has gate, source and drain on vss (NMOS) or vdd (PMOS). The diode-co
 The picture is drawn from build/gds/ra_core.gds by `klayout -zz -r layout/plot.py`, with KLAYOUT_PATH set as in `make layout`.
 
 The figures below come from one run of `signoff run signoff/ra_core.toml` on the extracted layout (capacitance only), with the
-schematic of the integrator as the load. DRC found no error, LVS matched 160 devices and 14 ports, and the extraction holds 855 fF
+schematic of the integrator as the load. DRC found no error, LVS matched 160 devices and 14 ports, and the extraction holds 831 fF
 of wiring capacitance.
 
 | Figure (`ra_gain`, extracted) | typ | slow | fast | Row |
 |---|---|---|---|---|
-| Gain just before a refresh (`ra_gain.gain`) | 17.20 | 16.38 | 16.66 | 13 to 24 |
-| Energy per conversion, pJ (`ra_gain.energy_pj`) | 1.47 | 0.99 | 2.19 | at most 1.5 at typ |
+| Gain just before a refresh (`ra_gain.gain`) | 17.16 | 16.20 | 16.67 | 13 to 24 |
+| Energy per conversion, pJ (`ra_gain.energy_pj`) | 1.46 | 0.99 | 2.18 | at most 1.5 at typ |
 | Swing memory, mV (`ra_gain.swing_diff_mv`) | 0.023 | 0.0016 | 0.57 | at most 3.5 |
-| V_B step at hold opening, mV (`ra_gain.vb_step_mv`) | -0.040 | -0.014 | -0.084 | below 0.3 |
-| Refresh conversion against the next, % (`ra_gain.refresh_gain_pct`) | 0.30 | 1.12 | -0.003 | within 1 |
+| V_B step at hold opening, mV (`ra_gain.vb_step_mv`) | -0.070 | -0.036 | -0.126 | below 0.3 |
+| Refresh conversion against the next, % (`ra_gain.refresh_gain_pct`) | 0.24 | 0.77 | -0.001 | within 1 |
 
-The gain row can't be signed off until the integrator is drawn, so it is listed in `signoff/pending`. At typ the gain is 1.29 lower
+The gain row can't be signed off until the integrator is drawn, so it is listed in `signoff/pending`. At typ the gain is 1.33 lower
 than on the schematic with its estimated wire loads (18.49 in the same bench, with the same unit devices), whose estimate put 2 fF
 on each amplifier output where the layout has 13 fF (doc/notes/ra_core-layout-output-wiring.md). The energy at typ stays just below
 1.5 pJ only because the logic sits beside the amplifier and the nets that switch on every clock are kept short
-(doc/notes/ra_core-layout-energy.md). At slow the refresh conversion differs from the next by 1.12 %, outside its 1 % target
-(doc/notes/ra_core-layout-vb-coupling.md).
+(doc/notes/ra_core-layout-energy.md). At slow the refresh conversion sits 0.77 % apart from the next, partly from coupling to the
+V_B diode node, which decays once the bias is off (doc/notes/ra_core-layout-vb-coupling.md).
 
 ## Not yet done
 
 - The crossings outside the corners and the .noise estimate of the amplifier have not been run.
-- On the extracted layout the refresh conversion differs from the next by 1.12 % at slow, and the cause is not confirmed.
-- The energy at fast (1.76 pJ on the schematic, 2.19 pJ on the extracted layout) is above 1.5 pJ. The row binds at typ only.
+- On the extracted layout the refresh conversion differs from the next by 0.77 % at slow (0.0025 % on the schematic), and only
+  part of that is traced.
+- The energy at fast (1.76 pJ on the schematic, 2.18 pJ on the extracted layout) is above 1.5 pJ. The row binds at typ only.
