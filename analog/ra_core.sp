@@ -80,13 +80,6 @@ Xclrn resn clamp vcmt vss sg13_lv_nmos w=0.5u l=0.5u
 Xclop outp clamp vcmt vss sg13_lv_nmos w=0.5u l=0.5u
 Xclon outn clamp vcmt vss sg13_lv_nmos w=0.5u l=0.5u
 Xclsrc src clamp vcmt vss sg13_lv_nmos w=0.5u l=0.5u
-
-* wire loads
-Xwrp resp vss cparasitic c=5f
-Xwrn resn vss cparasitic c=5f
-Xwop outp vss cparasitic c=2f
-Xwon outn vss cparasitic c=2f
-Xwsrc src vss cparasitic c=2f
 .ends ra_amp
 
 * BIAS
@@ -160,11 +153,6 @@ Xfast vdd stv vbp vss sg13_lv_nmos w=1u l=0.13u    ; tens of uA into C_B
 Xhn vbp hold vb vss sg13_lv_nmos w=0.5u l=0.13u    ; minimum length: under 1 nA off at fast
 Xhp vbp hold_b vb vdd sg13_lv_pmos w=0.5u l=0.13u    ; cancels part of the channel charge at opening
 Xcb vb vss cap_cmim w=36.5u l=36.5u    ; 2.0 pF
-
-* wire loads
-Xwvb vb vss cparasitic c=10f
-Xwvbp vbp vss cparasitic c=5f
-Xwpg pg vss cparasitic c=5f
 .ends ra_bias
 
 * CLOCK-LOSS DETECTOR
@@ -221,10 +209,4 @@ Xbb bias_on bias_on_b vdd vss ra_inv
 
 Xamp inp inn resp resn vcmt vb amp_on amp_on_b clamp vdd vss ra_amp
 Xbias vb bias_on bias_on_b hold_on hold_on_b vdd vss ra_bias
-
-* wire loads
-Xwon amp_on vss cparasitic c=3f
-Xwonb amp_on_b vss cparasitic c=3f
-Xwcl clamp vss cparasitic c=3f
-Xwlost clock_lost vss cparasitic c=3f
 .ends ra_core
