@@ -2,15 +2,20 @@
 BUILD := build
 RTL := rtl/nssar_clock_gate.sv rtl/nssar_ctrl.sv
 
-.PHONY: all rtl test signoff converter crossings clean
+.PHONY: all rtl layout test signoff converter crossings clean
 
-all: rtl
+all: rtl layout
 
 rtl: $(BUILD)/rtl/nssar_cosim.vvp
 
 $(BUILD)/rtl/nssar_cosim.vvp: $(RTL) tb/nssar_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
+
+# The script writes build/gds/ra_core.gds. It always runs, because it takes seconds.
+layout:
+	mkdir -p $(BUILD)/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ra_core.py
 
 test: rtl
 	python3 -m pytest -q tests

@@ -22,11 +22,37 @@ Xpb y b vdd vdd sg13_lv_pmos w=0.6u l=0.3u
 .subckt ra_amp inp inn resp resn vcmt vb on on_b clamp vdd vss
 
 * input pair
-Xinp outn inp src vss sg13_lv_nmos w=8u l=0.5u ng=2    ; weak inversion near the bias core density, gm about 60 uS
-Xinn outp inn src vss sg13_lv_nmos w=8u l=0.5u ng=2    ; two fingers halve the drain junction on the output
+* Each side is two 4 um halves placed ABBA.
+Xinp1 outn inp src vss sg13_lv_nmos w=4u l=0.5u ng=2    ; weak inversion near the bias core density, gm about 60 uS per side
+Xinn1 outp inn src vss sg13_lv_nmos w=4u l=0.5u ng=2    ; drains between the fingers keep the output junction small
+Xinn2 outp inn src vss sg13_lv_nmos w=4u l=0.5u ng=2
+Xinp2 outn inp src vss sg13_lv_nmos w=4u l=0.5u ng=2
 
 * tail
-Xtail tsw vb vss vss sg13_lv_nmos w=13.8u l=4u    ; 1.15 times the bias diode, long for matching
+* 23 units of 0.6 um, interleaved with the 20 units of the V_B diode: 1.15 times its current, long for matching
+Xtail1 tsw vb vss vss sg13_lv_nmos w=0.6u l=4u
+Xtail2 tsw vb vss vss sg13_lv_nmos w=0.6u l=4u
+Xtail3 tsw vb vss vss sg13_lv_nmos w=0.6u l=4u
+Xtail4 tsw vb vss vss sg13_lv_nmos w=0.6u l=4u
+Xtail5 tsw vb vss vss sg13_lv_nmos w=0.6u l=4u
+Xtail6 tsw vb vss vss sg13_lv_nmos w=0.6u l=4u
+Xtail7 tsw vb vss vss sg13_lv_nmos w=0.6u l=4u
+Xtail8 tsw vb vss vss sg13_lv_nmos w=0.6u l=4u
+Xtail9 tsw vb vss vss sg13_lv_nmos w=0.6u l=4u
+Xtail10 tsw vb vss vss sg13_lv_nmos w=0.6u l=4u
+Xtail11 tsw vb vss vss sg13_lv_nmos w=0.6u l=4u
+Xtail12 tsw vb vss vss sg13_lv_nmos w=0.6u l=4u
+Xtail13 tsw vb vss vss sg13_lv_nmos w=0.6u l=4u
+Xtail14 tsw vb vss vss sg13_lv_nmos w=0.6u l=4u
+Xtail15 tsw vb vss vss sg13_lv_nmos w=0.6u l=4u
+Xtail16 tsw vb vss vss sg13_lv_nmos w=0.6u l=4u
+Xtail17 tsw vb vss vss sg13_lv_nmos w=0.6u l=4u
+Xtail18 tsw vb vss vss sg13_lv_nmos w=0.6u l=4u
+Xtail19 tsw vb vss vss sg13_lv_nmos w=0.6u l=4u
+Xtail20 tsw vb vss vss sg13_lv_nmos w=0.6u l=4u
+Xtail21 tsw vb vss vss sg13_lv_nmos w=0.6u l=4u
+Xtail22 tsw vb vss vss sg13_lv_nmos w=0.6u l=4u
+Xtail23 tsw vb vss vss sg13_lv_nmos w=0.6u l=4u
 * The switch sits on the drain: the tail keeps its channel while off, so V_B sees no kick.
 Xtsw src on tsw vss sg13_lv_nmos w=1u l=0.13u    ; under 10 mV drop at 5 uA
 
@@ -54,13 +80,6 @@ Xclrn resn clamp vcmt vss sg13_lv_nmos w=0.5u l=0.5u
 Xclop outp clamp vcmt vss sg13_lv_nmos w=0.5u l=0.5u
 Xclon outn clamp vcmt vss sg13_lv_nmos w=0.5u l=0.5u
 Xclsrc src clamp vcmt vss sg13_lv_nmos w=0.5u l=0.5u
-
-* wire loads
-Xwrp resp vss cparasitic c=5f
-Xwrn resn vss cparasitic c=5f
-Xwop outp vss cparasitic c=2f
-Xwon outn vss cparasitic c=2f
-Xwsrc src vss cparasitic c=2f
 .ends ra_amp
 
 * BIAS
@@ -68,14 +87,49 @@ Xwsrc src vss cparasitic c=2f
 
 * constant-gm core, K = 8
 Xmn1 nb nb vss vss sg13_lv_nmos w=16u l=1u    ; weak inversion, 16 um2 against the offset of the pair
-Xmn2 n2 nb ns vss sg13_lv_nmos w=16u l=1u m=8    ; K = 8, ln K = 2.08
-Xres ns vss vss rppd w=0.5u l=85u    ; 44 kOhm sets 1.6 uA at typ
+* K = 8 (ln K = 2.08), eight units around Xmn1
+Xmn2a n2 nb ns vss sg13_lv_nmos w=16u l=1u
+Xmn2b n2 nb ns vss sg13_lv_nmos w=16u l=1u
+Xmn2c n2 nb ns vss sg13_lv_nmos w=16u l=1u
+Xmn2d n2 nb ns vss sg13_lv_nmos w=16u l=1u
+Xmn2e n2 nb ns vss sg13_lv_nmos w=16u l=1u
+Xmn2f n2 nb ns vss sg13_lv_nmos w=16u l=1u
+Xmn2g n2 nb ns vss sg13_lv_nmos w=16u l=1u
+Xmn2h n2 nb ns vss sg13_lv_nmos w=16u l=1u
+* 44 kOhm sets 1.6 uA at typ. Four equal segments of 21.05 um: the 0.8 um taken off the body
+* makes up for the six extra 70 Ohm heads, so the total stays that of one 85 um bar.
+Xres1 ns res1 vss rppd w=0.5u l=21.05u
+Xres2 res1 res2 vss rppd w=0.5u l=21.05u
+Xres3 res2 res3 vss rppd w=0.5u l=21.05u
+Xres4 res3 vss vss rppd w=0.5u l=21.05u
 Xmp1 nb pg vdd vdd sg13_lv_pmos w=1.4u l=2.8u    ; strong inversion, 4 um2 for the mirror
 Xmp2 pg pg vdd vdd sg13_lv_pmos w=1.4u l=2.8u
 
 * V_B branch, twice the core current
-Xmp3 vbp pg vdd vdd sg13_lv_pmos w=1.4u l=2.8u m=2
-Xmn3 vbp vbp vss vss sg13_lv_nmos w=12u l=4u    ; moderate inversion, its gm sets the settling of C_B
+Xmp3a vbp pg vdd vdd sg13_lv_pmos w=1.4u l=2.8u
+Xmp3b vbp pg vdd vdd sg13_lv_pmos w=1.4u l=2.8u
+* 20 units of 0.6 um (12 um in all), the unit of the amplifier tail: moderate inversion,
+* its gm sets the settling of C_B
+Xmn3_1 vbp vbp vss vss sg13_lv_nmos w=0.6u l=4u
+Xmn3_2 vbp vbp vss vss sg13_lv_nmos w=0.6u l=4u
+Xmn3_3 vbp vbp vss vss sg13_lv_nmos w=0.6u l=4u
+Xmn3_4 vbp vbp vss vss sg13_lv_nmos w=0.6u l=4u
+Xmn3_5 vbp vbp vss vss sg13_lv_nmos w=0.6u l=4u
+Xmn3_6 vbp vbp vss vss sg13_lv_nmos w=0.6u l=4u
+Xmn3_7 vbp vbp vss vss sg13_lv_nmos w=0.6u l=4u
+Xmn3_8 vbp vbp vss vss sg13_lv_nmos w=0.6u l=4u
+Xmn3_9 vbp vbp vss vss sg13_lv_nmos w=0.6u l=4u
+Xmn3_10 vbp vbp vss vss sg13_lv_nmos w=0.6u l=4u
+Xmn3_11 vbp vbp vss vss sg13_lv_nmos w=0.6u l=4u
+Xmn3_12 vbp vbp vss vss sg13_lv_nmos w=0.6u l=4u
+Xmn3_13 vbp vbp vss vss sg13_lv_nmos w=0.6u l=4u
+Xmn3_14 vbp vbp vss vss sg13_lv_nmos w=0.6u l=4u
+Xmn3_15 vbp vbp vss vss sg13_lv_nmos w=0.6u l=4u
+Xmn3_16 vbp vbp vss vss sg13_lv_nmos w=0.6u l=4u
+Xmn3_17 vbp vbp vss vss sg13_lv_nmos w=0.6u l=4u
+Xmn3_18 vbp vbp vss vss sg13_lv_nmos w=0.6u l=4u
+Xmn3_19 vbp vbp vss vss sg13_lv_nmos w=0.6u l=4u
+Xmn3_20 vbp vbp vss vss sg13_lv_nmos w=0.6u l=4u
 
 * enable
 * The series switch blocks the subthreshold current of the long K-times device, about 1.4 uA
@@ -99,11 +153,6 @@ Xfast vdd stv vbp vss sg13_lv_nmos w=1u l=0.13u    ; tens of uA into C_B
 Xhn vbp hold vb vss sg13_lv_nmos w=0.5u l=0.13u    ; minimum length: under 1 nA off at fast
 Xhp vbp hold_b vb vdd sg13_lv_pmos w=0.5u l=0.13u    ; cancels part of the channel charge at opening
 Xcb vb vss cap_cmim w=36.5u l=36.5u    ; 2.0 pF
-
-* wire loads
-Xwvb vb vss cparasitic c=10f
-Xwvbp vbp vss cparasitic c=5f
-Xwpg pg vss cparasitic c=5f
 .ends ra_bias
 
 * CLOCK-LOSS DETECTOR
@@ -131,31 +180,33 @@ Xdead thb tlb dead vdd vss ra_nand
 .ends ra_clock_loss
 
 * TOP
-.subckt ra_core inp inn resp resn vcmt clk amp_en res_rst bias_en bias_hold vdd vss
+.subckt ra_core inp inn resp resn vcmt clk amp_en res_rst bias_en bias_hold lost_clear clock_lost vdd vss
 Xloss clk dead vdd vss ra_clock_loss
-Xdl1 dead dead_n vdd vss ra_inv
-Xdl2 dead_n dead_late vdd vss ra_inv
+
+* trip latch
+* Set-dominant: lost_clear cannot release it while the detector still sees a dead clock.
+Xls dead held lost_n vdd vss ra_nor
+Xlr lost_clear lost_n held vdd vss ra_nor
+Xlb lost_n lost vdd vss ra_inv
+Xlo lost_n clock_lost vdd vss ra_inv
+Xdl1 lost lost_b vdd vss ra_inv
+Xdl2 lost_b lost_late vdd vss ra_inv
 
 Xai amp_en amp_n vdd vss ra_inv
-Xag amp_n dead amp_on vdd vss ra_nor
+Xag amp_n lost amp_on vdd vss ra_nor
 Xab amp_on amp_on_b vdd vss ra_inv
 
 Xri res_rst rst_n vdd vss ra_inv
 Xrb rst_n clamp vdd vss ra_inv
 
 Xhi bias_hold hold_n vdd vss ra_inv
-Xhg hold_n dead hold_on vdd vss ra_nor
+Xhg hold_n lost hold_on vdd vss ra_nor
 Xhb hold_on hold_on_b vdd vss ra_inv
 
 Xbi bias_en ben_n vdd vss ra_inv
-Xbg ben_n dead_late bias_on vdd vss ra_nor
+Xbg ben_n lost_late bias_on vdd vss ra_nor
 Xbb bias_on bias_on_b vdd vss ra_inv
 
 Xamp inp inn resp resn vcmt vb amp_on amp_on_b clamp vdd vss ra_amp
 Xbias vb bias_on bias_on_b hold_on hold_on_b vdd vss ra_bias
-
-* wire loads
-Xwon amp_on vss cparasitic c=3f
-Xwonb amp_on_b vss cparasitic c=3f
-Xwcl clamp vss cparasitic c=3f
 .ends ra_core
