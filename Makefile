@@ -20,7 +20,7 @@ layout:
 test: rtl
 	python3 -m pytest -q tests
 
-signoff: rtl
+signoff: all
 	signoff run signoff/adc.toml
 
 # signoff sim exits non-zero while a row of the bench has no figure yet (see signoff/pending),
