@@ -131,24 +131,31 @@ Xdead thb tlb dead vdd vss ra_nand
 .ends ra_clock_loss
 
 * TOP
-.subckt ra_core inp inn resp resn vcmt clk amp_en res_rst bias_en bias_hold vdd vss
+.subckt ra_core inp inn resp resn vcmt clk amp_en res_rst bias_en bias_hold lost_clear clock_lost vdd vss
 Xloss clk dead vdd vss ra_clock_loss
-Xdl1 dead dead_n vdd vss ra_inv
-Xdl2 dead_n dead_late vdd vss ra_inv
+
+* trip latch
+* Set-dominant: lost_clear cannot release it while the detector still sees a dead clock.
+Xls dead held lost_n vdd vss ra_nor
+Xlr lost_clear lost_n held vdd vss ra_nor
+Xlb lost_n lost vdd vss ra_inv
+Xlo lost_n clock_lost vdd vss ra_inv
+Xdl1 lost lost_b vdd vss ra_inv
+Xdl2 lost_b lost_late vdd vss ra_inv
 
 Xai amp_en amp_n vdd vss ra_inv
-Xag amp_n dead amp_on vdd vss ra_nor
+Xag amp_n lost amp_on vdd vss ra_nor
 Xab amp_on amp_on_b vdd vss ra_inv
 
 Xri res_rst rst_n vdd vss ra_inv
 Xrb rst_n clamp vdd vss ra_inv
 
 Xhi bias_hold hold_n vdd vss ra_inv
-Xhg hold_n dead hold_on vdd vss ra_nor
+Xhg hold_n lost hold_on vdd vss ra_nor
 Xhb hold_on hold_on_b vdd vss ra_inv
 
 Xbi bias_en ben_n vdd vss ra_inv
-Xbg ben_n dead_late bias_on vdd vss ra_nor
+Xbg ben_n lost_late bias_on vdd vss ra_nor
 Xbb bias_on bias_on_b vdd vss ra_inv
 
 Xamp inp inn resp resn vcmt vb amp_on amp_on_b clamp vdd vss ra_amp
@@ -158,4 +165,5 @@ Xbias vb bias_on bias_on_b hold_on hold_on_b vdd vss ra_bias
 Xwon amp_on vss cparasitic c=3f
 Xwonb amp_on_b vss cparasitic c=3f
 Xwcl clamp vss cparasitic c=3f
+Xwlost clock_lost vss cparasitic c=3f
 .ends ra_core
