@@ -5,6 +5,7 @@ module nssar_ctrl (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       cmp_out,
+    input  logic       clock_lost,
     output logic       track,
     output logic       sample_top,
     output logic       cmp_clk,
@@ -18,9 +19,49 @@ module nssar_ctrl (
     output logic       int_clr,
     output logic       bias_en,
     output logic       bias_hold,
+    output logic       lost_clear,
     output logic [8:0] code,
     output logic       code_valid
 );
+
+  // CLOCK-LOSS RESTART
+  // A trip latched in ra_core restarts the logic as a reset would. lost_clear
+  // is held for three clocks after reset or restart, and the synchroniser is
+  // kept clear meanwhile, so a trip that lost_clear is still releasing is not
+  // seen a second time.
+  logic       lost_meta;
+  logic       lost_seen;
+  logic [2:0] clear_left;   // clocks of lost_clear still to come, one bit each
+  logic       restart;
+  logic       restart_n;
+  logic       core_rst_n;
+
+  assign lost_clear = clear_left[0];
+  assign restart    = lost_seen && !clear_left[0];
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      lost_meta  <= 1'b0;
+      lost_seen  <= 1'b0;
+      clear_left <= 3'b111;
+      restart_n  <= 1'b1;
+    end else begin
+      restart_n <= !restart;
+      if (restart) clear_left <= 3'b111;
+      else         clear_left <= clear_left >> 1;
+      if (restart || clear_left[0]) begin
+        lost_meta <= 1'b0;
+        lost_seen <= 1'b0;
+      end else begin
+        lost_meta <= clock_lost;
+        lost_seen <= lost_meta;
+      end
+    end
+  end
+
+  // The restart pulse is a flop output, raised after one rising edge and
+  // released after the next, so the core sees a one-clock reset.
+  assign core_rst_n = rst_n & restart_n;
 
   // SLOT COUNTER
   logic [3:0] slot;
@@ -32,21 +73,23 @@ module nssar_ctrl (
   assign slot_next = slot + 4'd1;
   assign refresh   = (conversion == 4'd0);
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) slot <= 4'd15;
+  always_ff @(posedge clk or negedge core_rst_n) begin
+    if (!core_rst_n) slot <= 4'd15;
     else        slot <= slot_next;
   end
 
   // PHASES ON THE RISING EDGE
+  // The top plates are held at V_CMT through reset, so the DAC register can
+  // take its reset state without leaving a charge to dump into V_CMT later.
   // The integrator clear lasts from reset until the first share, because it
   // needs about half a microsecond at the slow corner.
   logic track_rise;       // slots 0 to 2
   logic share_rise;       // slot 13
   logic reset_rise;       // every slot but 12 and 13
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      sample_top <= 1'b0;
+  always_ff @(posedge clk or negedge core_rst_n) begin
+    if (!core_rst_n) begin
+      sample_top <= 1'b1;
       track_rise <= 1'b0;
       amp_en     <= 1'b0;
       share_rise <= 1'b0;
@@ -70,8 +113,8 @@ module nssar_ctrl (
   logic reset_fall;       // falling edge in slot 14 to falling edge in slot 12
   logic compare;          // falling edge in slot 2 to falling edge in slot 11
 
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(negedge clk or negedge core_rst_n) begin
+    if (!core_rst_n) begin
       track_fall <= 1'b1;
       share_fall <= 1'b0;
       reset_fall <= 1'b1;
@@ -109,8 +152,8 @@ module nssar_ctrl (
       .gclk   (sar_clk)
   );
 
-  always_ff @(posedge sar_clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge sar_clk or negedge core_rst_n) begin
+    if (!core_rst_n) begin
       dac_pa <= '1;
       dac_pb <= '0;
       dac_na <= '1;
@@ -146,8 +189,8 @@ module nssar_ctrl (
 
   // The bits are the p-side b halves: each is raised exactly when its
   // decision was 1.
-  always_ff @(posedge conversion_clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge conversion_clk or negedge core_rst_n) begin
+    if (!core_rst_n) begin
       code       <= '0;
       conversion <= 4'd0;
       warmup     <= 2'd0;
@@ -158,7 +201,9 @@ module nssar_ctrl (
     end
   end
 
-  // Valid in slot 14 from the third conversion after reset.
-  assign code_valid = (warmup == 2'd3) && (slot == 4'd14);
+  // Valid in slot 14 from the third conversion after reset or restart. A trip
+  // already in the synchroniser masks it, because the logic does not yet know
+  // that this conversion ran on a halted amplifier.
+  assign code_valid = (warmup == 2'd3) && (slot == 4'd14) && !lost_meta && !lost_seen;
 
 endmodule

@@ -4,24 +4,26 @@
 // d_cosim lists each vector most significant bit first, the vectors in the
 // order declared here; wider vectors do not reach ngspice intact.
 module nssar_cosim (
-    input  logic [2:0]  din,         // clk rst_n cmp_out
-    output logic [26:0] phases,      // track .. bias_hold, dac_pa, dac_pb
+    input  logic [3:0]  din,         // clk rst_n cmp_out clock_lost
+    output logic [27:0] phases,      // track .. bias_hold, lost_clear, dac_pa, dac_pb
     output logic [27:0] results      // dac_na, dac_nb, code, code_valid
 );
 
   nssar_ctrl ctrl (
-      .clk        (din[2]),
-      .rst_n      (din[1]),
-      .cmp_out    (din[0]),
-      .track      (phases[26]),
-      .sample_top (phases[25]),
-      .cmp_clk    (phases[24]),
-      .amp_en     (phases[23]),
-      .share      (phases[22]),
-      .res_rst    (phases[21]),
-      .int_clr    (phases[20]),
-      .bias_en    (phases[19]),
-      .bias_hold  (phases[18]),
+      .clk        (din[3]),
+      .rst_n      (din[2]),
+      .cmp_out    (din[1]),
+      .clock_lost (din[0]),
+      .track      (phases[27]),
+      .sample_top (phases[26]),
+      .cmp_clk    (phases[25]),
+      .amp_en     (phases[24]),
+      .share      (phases[23]),
+      .res_rst    (phases[22]),
+      .int_clr    (phases[21]),
+      .bias_en    (phases[20]),
+      .bias_hold  (phases[19]),
+      .lost_clear (phases[18]),
       .dac_pa     (phases[17:9]),
       .dac_pb     (phases[8:0]),
       .dac_na     (results[27:19]),
