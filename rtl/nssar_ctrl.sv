@@ -59,8 +59,10 @@ module nssar_ctrl (
     end
   end
 
-  // The restart pulse is a flop output, raised after one rising edge and
-  // released after the next, so the core sees a one-clock reset.
+  // The restart reset is a flop output, asserted just after one rising edge
+  // and released just after the next. On the asserting edge the rising-edge
+  // flops already load their reset values from restart, so none of them
+  // takes a new value only to lose it a moment later.
   assign core_rst_n = rst_n & restart_n;
 
   // SLOT COUNTER
@@ -74,8 +76,9 @@ module nssar_ctrl (
   assign refresh   = (conversion == 4'd0);
 
   always_ff @(posedge clk or negedge core_rst_n) begin
-    if (!core_rst_n) slot <= 4'd15;
-    else        slot <= slot_next;
+    if (!core_rst_n)  slot <= 4'd15;
+    else if (restart) slot <= 4'd15;
+    else              slot <= slot_next;
   end
 
   // PHASES ON THE RISING EDGE
@@ -89,6 +92,14 @@ module nssar_ctrl (
 
   always_ff @(posedge clk or negedge core_rst_n) begin
     if (!core_rst_n) begin
+      sample_top <= 1'b1;
+      track_rise <= 1'b0;
+      amp_en     <= 1'b0;
+      share_rise <= 1'b0;
+      reset_rise <= 1'b1;
+      bias_en    <= 1'b0;
+      int_clr    <= 1'b1;
+    end else if (restart) begin
       sample_top <= 1'b1;
       track_rise <= 1'b0;
       amp_en     <= 1'b0;
@@ -183,7 +194,7 @@ module nssar_ctrl (
 
   nssar_clock_gate code_gate (
       .clk    (clk),
-      .enable (slot == 4'd13),
+      .enable ((slot == 4'd13) && !restart),
       .gclk   (conversion_clk)
   );
 
