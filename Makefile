@@ -6,9 +6,13 @@ RTL := rtl/nssar_clock_gate.sv rtl/nssar_ctrl.sv
 
 all: rtl
 
-rtl: $(BUILD)/rtl/nssar_cosim.vvp
+rtl: $(BUILD)/rtl/nssar_cosim.vvp $(BUILD)/rtl/nssar_restart.vvp
 
 $(BUILD)/rtl/nssar_cosim.vvp: $(RTL) tb/nssar_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+$(BUILD)/rtl/nssar_restart.vvp: $(RTL) tb/nssar_restart.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 

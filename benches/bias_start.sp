@@ -10,7 +10,8 @@ Rcm vcmsrc vcmt 100
 Xcmdec vcmt 0 cap_cmim w=81.6u l=81.6u
 
 * CLOCK AND PHASES
-* The clock runs through reset, so the clock-loss detector is released before the refresh.
+* The clock is low at the operating point, so the core starts tripped. The clock runs from t = 0
+* and lost_clear releases the trip before the refresh, as the logic does after reset.
 Vclk clks 0 PULSE(0 {vdd} 0 {tr} {tr} {tslot/2-tr} {tslot})
 Rclk clks clk {rs}
 Vamp amps 0 PULSE(0 {vdd} {t0+12*tslot} {tr} {tr} {tslot-tr} 1u)
@@ -25,6 +26,8 @@ Vbh bhs 0 PULSE(0 {vdd} {t0+tslot/2} {tr} {tr} {10*tslot-tr} 16u)
 Rbh bhs bias_hold {rs}
 Vclr clrs 0 PWL(0 {vdd} {t0-tr} {vdd} {t0} 0)
 Rclr clrs int_clr {rs}
+Vlc lcs 0 PWL(0 0 {t0-2*tslot} 0 {t0-2*tslot+tr} {vdd} {t0-tslot} {vdd} {t0-tslot+tr} 0)
+Rlc lcs lost_clear {rs}
 * sample_top is also high through reset, so the top plates start at V_CMT
 Vst sts 0 PULSE({vdd} 0 {t0+2*tslot} {tr} {tr} {1u-2*tslot-tr} 1u)
 Rst sts sample_top {rs}
@@ -41,13 +44,13 @@ Xstnn inn sample_top vcmt 0 sg13_lv_nmos w=0.5u l=0.13u
 Xstnp inn sample_top_b vcmt vddb sg13_lv_pmos w=4u l=0.13u
 
 * DEVICE AND LOAD
-Xdut inp inn resp resn vcmt clk amp_en res_rst bias_en bias_hold vdd 0 ra_core
+Xdut inp inn resp resn vcmt clk amp_en res_rst bias_en bias_hold lost_clear clock_lost vdd 0 ra_core
 Xint resp resn intp intn vcmt share res_rst int_clr vddb 0 integrator
 .ic v(xdut.vb)=0
 
 
 .control
-save v(xdut.vb) i(vdd)
+save v(xdut.vb) i(vdd) v(clock_lost)
 tran 0.2n 0.95u
 
 * Settling is judged by benches/ra_post.py up to the opening of the hold switch.

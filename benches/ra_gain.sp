@@ -2,6 +2,8 @@ ra_gain: residue-amplifier gain just before a bias refresh, energy, swing memory
 
 .param tslot=62.5n tconv=1u t0=250n tr=100p rs=300 base=0.5
 .param vres=7.8m
+* Moves the common mode that the top plates are reset to and sampled at away from V_CMT.
+.param top_offset=0
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -9,8 +11,13 @@ Vdb vddb 0 {vdd}
 Vcm vcmsrc 0 {0.6*vref}
 Rcm vcmsrc vcmt 100
 Xcmdec vcmt 0 cap_cmim w=81.6u l=81.6u
+Vtcm tcmsrc 0 {0.6*vref+top_offset}
+Rtcm tcmsrc topcm 100
+Xtcmdec topcm 0 cap_cmim w=81.6u l=81.6u
 
 * CLOCK AND PHASES
+* The clock is low at the operating point, so the core starts tripped and lost_clear releases it
+* before the first refresh.
 Vclk clks 0 PULSE(0 {vdd} 0 {tr} {tr} {tslot/2-tr} {tslot})
 Rclk clks clk {rs}
 Vamp amps 0 PULSE(0 {vdd} {t0+12*tslot} {tr} {tr} {tslot-tr} {tconv})
@@ -25,6 +32,8 @@ Vbh bhs 0 PULSE(0 {vdd} {t0+tslot/2} {tr} {tr} {10*tslot-tr} {16*tconv})
 Rbh bhs bias_hold {rs}
 Vclr clrs 0 PWL(0 {vdd} {t0-tr} {vdd} {t0} 0)
 Rclr clrs int_clr {rs}
+Vlc lcs 0 PWL(0 0 {t0-2*tslot} 0 {t0-2*tslot+tr} {vdd} {t0-tslot} {vdd} {t0-tslot+tr} 0)
+Rlc lcs lost_clear {rs}
 * sample_top is also high through reset, so the top plates start at V_CMT
 Vst sts 0 PULSE({vdd} 0 {t0+2*tslot} {tr} {tr} {tconv-2*tslot-tr} {tconv})
 Rst sts sample_top {rs}
@@ -62,35 +71,15 @@ Xtopn inn botn cap_cmim w=25.8u l=25.8u
 Xwtp inp 0 cparasitic c=20f
 Xwtn inn 0 cparasitic c=20f
 
-* top plates to V_CMT during sample_top
-Xstpn inp sample_top vcmt 0 sg13_lv_nmos w=0.5u l=0.13u
-Xstpp inp sample_top_b vcmt vddb sg13_lv_pmos w=4u l=0.13u
-Xstnn inn sample_top vcmt 0 sg13_lv_nmos w=0.5u l=0.13u
-Xstnp inn sample_top_b vcmt vddb sg13_lv_pmos w=4u l=0.13u
+* top plates to V_CMT plus top_offset during sample_top
+Xstpn inp sample_top topcm 0 sg13_lv_nmos w=0.5u l=0.13u
+Xstpp inp sample_top_b topcm vddb sg13_lv_pmos w=4u l=0.13u
+Xstnn inn sample_top topcm 0 sg13_lv_nmos w=0.5u l=0.13u
+Xstnp inn sample_top_b topcm vddb sg13_lv_pmos w=4u l=0.13u
 
 * DEVICE AND LOAD
-Xdut inp inn resp resn vcmt clk amp_en res_rst bias_en bias_hold vdd 0 ra_core
+Xdut inp inn resp resn vcmt clk amp_en res_rst bias_en bias_hold lost_clear clock_lost vdd 0 ra_core
 Xint resp resn intp intn vcmt share res_rst int_clr vddb 0 integrator
-
-* Stand-in for the integrator cell until it lands: C_INT per side, share and clear switches.
-.subckt integrator resp resn intp intn vcmt share res_rst int_clr vdd vss
-Xi1n share_n share vss vss sg13_lv_nmos w=0.3u l=0.13u
-Xi1p share_n share vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-Xi2n share_p share_n vss vss sg13_lv_nmos w=0.3u l=0.13u
-Xi2p share_p share_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-Xi3n clr_n int_clr vss vss sg13_lv_nmos w=0.3u l=0.13u
-Xi3p clr_n int_clr vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-Xi4n clr_p clr_n vss vss sg13_lv_nmos w=0.3u l=0.13u
-Xi4p clr_p clr_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-Xspn resp share_p intp vss sg13_lv_nmos w=1u l=0.5u
-Xspp resp share_n intp vdd sg13_lv_pmos w=1u l=0.13u
-Xsnn resn share_p intn vss sg13_lv_nmos w=1u l=0.5u
-Xsnp resn share_n intn vdd sg13_lv_pmos w=1u l=0.13u
-Xclp intp clr_p vcmt vss sg13_lv_nmos w=1u l=0.5u
-Xcln intn clr_p vcmt vss sg13_lv_nmos w=1u l=0.5u
-Xcip intp vss cap_cmim w=23.1u l=23.1u
-Xcin intn vss cap_cmim w=23.1u l=23.1u
-.ends integrator
 
 .control
 save v(inp) v(inn) v(resp) v(resn) v(xdut.vb) i(vdd)

@@ -20,10 +20,13 @@ Vben ben 0 PULSE(0 {vdd} {t0} {tr} {tr} {11*tslot-tr} {16*tconv})
 Vbh bh 0 PULSE(0 {vdd} {t0+tslot/2} {tr} {tr} {10*tslot-tr} {16*tconv})
 Vclr clrs 0 PWL(0 {vdd} {t0-tr} {vdd} {t0} 0)
 Rclr clrs int_clr {rs}
+* The clock is low at the operating point, so every core starts tripped and lost_clear releases it.
+Vlc lcs 0 PWL(0 0 {t0-2*tslot} 0 {t0-2*tslot+tr} {vdd} {t0-tslot} {vdd} {t0-tslot+tr} 0)
+Rlc lcs lost_clear {rs}
 
 * STOP POINTS
 * Each point stops the clock at its own time and freezes every phase where the logic leaves it.
-.subckt halt_point clk amp rr sh ben bh int_clr vcmt vdd vddb vss
+.subckt halt_point clk amp rr sh ben bh int_clr lost_clear vcmt vdd vddb vss
 + tstop=1u clkv=0 ampv=0 rrv=0 benv=0 bhv=0 vtop=0
 Bclk c 0 V = time < {tstop} ? v(clk) : {clkv}
 Bamp a 0 V = time < {tstop} ? v(amp) : {ampv}
@@ -43,7 +46,7 @@ Rtp tps inp 1meg
 Rtn tns inn 1meg
 Xtopp inp 0 cap_cmim w=25.8u l=25.8u
 Xtopn inn 0 cap_cmim w=25.8u l=25.8u
-Xdut inp inn resp resn vcmt cd ad rd ed hd vdd vss ra_core
+Xdut inp inn resp resn vcmt cd ad rd ed hd lost_clear clock_lost vdd vss ra_core
 Xint resp resn intp intn vcmt sd rd int_clr vddb vss integrator
 .ends halt_point
 
@@ -53,36 +56,16 @@ Vd3 vd3 0 {vdd}
 Vd4 vd4 0 {vdd}
 Vd5 vd5 0 {vdd}
 Vd6 vd6 0 {vdd}
-Xp1 clk amp rr sh ben bh int_clr vcmt vd1 vddb 0 halt_point tstop={tamp_hi} clkv={vdd} ampv={vdd} vtop=4m
-Xp2 clk amp rr sh ben bh int_clr vcmt vd2 vddb 0 halt_point tstop={tamp_lo} ampv={vdd} vtop=4m
-Xp3 clk amp rr sh ben bh int_clr vcmt vd3 vddb 0 halt_point tstop={tref_hi} clkv={vdd} rrv={vdd} benv={vdd} bhv={vdd} vtop=0.4
-Xp4 clk amp rr sh ben bh int_clr vcmt vd4 vddb 0 halt_point tstop={tref_lo} rrv={vdd} benv={vdd} bhv={vdd} vtop=0.4
-Xp5 clk amp rr sh ben bh int_clr vcmt vd5 vddb 0 halt_point tstop={tidle_hi} clkv={vdd} rrv={vdd}
-Xp6 clk amp rr sh ben bh int_clr vcmt vd6 vddb 0 halt_point tstop={tidle_lo} rrv={vdd}
-
-* Stand-in for the integrator cell until it lands: C_INT per side, share and clear switches.
-.subckt integrator resp resn intp intn vcmt share res_rst int_clr vdd vss
-Xi1n share_n share vss vss sg13_lv_nmos w=0.3u l=0.13u
-Xi1p share_n share vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-Xi2n share_p share_n vss vss sg13_lv_nmos w=0.3u l=0.13u
-Xi2p share_p share_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-Xi3n clr_n int_clr vss vss sg13_lv_nmos w=0.3u l=0.13u
-Xi3p clr_n int_clr vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-Xi4n clr_p clr_n vss vss sg13_lv_nmos w=0.3u l=0.13u
-Xi4p clr_p clr_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-Xspn resp share_p intp vss sg13_lv_nmos w=1u l=0.5u
-Xspp resp share_n intp vdd sg13_lv_pmos w=1u l=0.13u
-Xsnn resn share_p intn vss sg13_lv_nmos w=1u l=0.5u
-Xsnp resn share_n intn vdd sg13_lv_pmos w=1u l=0.13u
-Xclp intp clr_p vcmt vss sg13_lv_nmos w=1u l=0.5u
-Xcln intn clr_p vcmt vss sg13_lv_nmos w=1u l=0.5u
-Xcip intp vss cap_cmim w=23.1u l=23.1u
-Xcin intn vss cap_cmim w=23.1u l=23.1u
-.ends integrator
+Xp1 clk amp rr sh ben bh int_clr lost_clear vcmt vd1 vddb 0 halt_point tstop={tamp_hi} clkv={vdd} ampv={vdd} vtop=4m
+Xp2 clk amp rr sh ben bh int_clr lost_clear vcmt vd2 vddb 0 halt_point tstop={tamp_lo} ampv={vdd} vtop=4m
+Xp3 clk amp rr sh ben bh int_clr lost_clear vcmt vd3 vddb 0 halt_point tstop={tref_hi} clkv={vdd} rrv={vdd} benv={vdd} bhv={vdd} vtop=0.4
+Xp4 clk amp rr sh ben bh int_clr lost_clear vcmt vd4 vddb 0 halt_point tstop={tref_lo} rrv={vdd} benv={vdd} bhv={vdd} vtop=0.4
+Xp5 clk amp rr sh ben bh int_clr lost_clear vcmt vd5 vddb 0 halt_point tstop={tidle_hi} clkv={vdd} rrv={vdd}
+Xp6 clk amp rr sh ben bh int_clr lost_clear vcmt vd6 vddb 0 halt_point tstop={tidle_lo} rrv={vdd}
 
 .control
 save v(vd1) i(vd1) i(vd2) i(vd3) i(vd4) i(vd5) i(vd6)
-save v(xp1.xdut.dead) v(xp2.xdut.dead) v(xp3.xdut.dead) v(xp4.xdut.dead) v(xp5.xdut.dead) v(xp6.xdut.dead)
+save v(xp1.clock_lost) v(xp2.clock_lost) v(xp3.clock_lost) v(xp4.clock_lost) v(xp5.clock_lost) v(xp6.clock_lost)
 tran 0.5n 4.4u
 
 let t0 = 250n
@@ -115,12 +98,12 @@ set wr_vecnames
 wrdata ra_halt.txt i(vd1) i(vd2) i(vd3) i(vd4) i(vd5) i(vd6)
 
 * Clock-loss trip times
-meas tran trip1 when v(xp1.xdut.dead)=half rise=last
-meas tran trip2 when v(xp2.xdut.dead)=half rise=last
-meas tran trip3 when v(xp3.xdut.dead)=half rise=last
-meas tran trip4 when v(xp4.xdut.dead)=half rise=last
-meas tran trip5 when v(xp5.xdut.dead)=half rise=last
-meas tran trip6 when v(xp6.xdut.dead)=half rise=last
+meas tran trip1 when v(xp1.clock_lost)=half rise=last
+meas tran trip2 when v(xp2.clock_lost)=half rise=last
+meas tran trip3 when v(xp3.clock_lost)=half rise=last
+meas tran trip4 when v(xp4.clock_lost)=half rise=last
+meas tran trip5 when v(xp5.clock_lost)=half rise=last
+meas tran trip6 when v(xp6.clock_lost)=half rise=last
 let d1 = 1e9*(trip1 - stops[0])
 let d2 = 1e9*(trip2 - stops[1])
 let d3 = 1e9*(trip3 - stops[2])

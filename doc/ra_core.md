@@ -36,10 +36,19 @@ disabled, the mirror gate is pulled to vdd and a series switch blocks the leakag
 ## Clock-loss detector
 
 Two timers watch the buffered clock: one charges a 110 fF capacitor from a 70 nA long-channel PMOS while the clock is high and is
-reset while it is low, and the other does the opposite. If either timer crosses its inverter threshold, a keeper latches it high and
-`dead` rises. `dead` gates `amp_en` and `bias_hold` directly and `bias_en` two gates later, so the hold switch opens first. Once
-tripped, every node sits at a rail and the core draws only leakage. After a trip V_B is not trusted, and the next conversion must be
-a refresh.
+reset while it is low, and the other does the opposite. If either timer crosses its inverter threshold, a keeper holds it high and
+`dead` rises. `dead` sets a latch of two NOR gates, which the logic clears with `lost_clear`. The latch is set-dominant, so a
+`lost_clear` that arrives while the clock is still missing leaves it set. Its output gates `amp_en` and `bias_hold` directly and
+`bias_en` two gates later, so the hold switch opens first, and it leaves the core on `clock_lost`.
+
+The timers release as soon as the clock returns, but the latch keeps the RA off, the hold switch open and the bias off until
+`lost_clear`. This matters because V_B on C_B is not trusted after a trip. The logic synchronises `clock_lost`, restarts as after a
+reset and pulses `lost_clear`, and its next conversion is a full refresh. Once tripped, every node sits at a rail and the core draws
+only leakage.
+
+A clock held low at the operating point trips the detector at t = 0, so every deck and the logic start from a latched trip.
+The logic holds `lost_clear` high through reset and for three clocks after it, which releases a trip that the clock has already
+cleared from the timers.
 
 ## Ports
 
@@ -53,6 +62,8 @@ a refresh.
 | res_rst | in | C_RES reset and clamps |
 | bias_en | in | bias on, slots 0 to 10 of a refresh conversion |
 | bias_hold | in | hold switch closed, falling edge in slot 0 to falling edge in slot 10 of a refresh conversion |
+| lost_clear | in | clears the clock-loss latch while the clock runs; has no effect while the clock is missing |
+| clock_lost | out | clock-loss latch, high from a trip until `lost_clear` |
 | vdd, vss | supply | 1.2 V |
 
 ## Results

@@ -5,6 +5,21 @@ the output bridges drove them at vdd/2. Every DAC driver, switch and buffer then
 first edges after reset could not be followed.
 
 The bridges now put unknown levels out as 0 V, so the operating point sees one consistent state, and the reset pulse at 1 ns
-defines every output. The operating point still falls back to a transient one, because the DAC top plates and the integrator
-nodes float between capacitors while their switches are open. That start is harmless here: the logic resets the array before
-the first sample.
+defines every output.
+
+## Outputs whose reset level is high
+
+That consistent state was not the reset state. `sample_top` was low at the operating point, so the top plates floated, and the
+DAC register took its reset state at reset (half of each array to vref) under them. The first `sample_top` then dumped the top
+plates' charge into V_CMT. In the `converter` record at typ from the sign-off run of the README (schematic), V_CMT was 0.78 V at
+the first sampling instant and 0.661 V at the first valid code, and settled near 0.598 V only after about 8 us.
+
+We first held `sample_top` high through reset in the RTL and gave the outputs whose reset level is high a bridge model whose
+unknown level is vdd. That did not help, because d_cosim puts out 0 at the operating point, before Icarus reports its unknown levels. In a 3.2 us copy of the
+`converter` deck at typ (schematic, in the run folder), `sample_top` and the DAC register both rose about 0.3 ns after t = 0, the
+top plates were tied to V_CMT while the bottoms moved, and V_CMT again stood at 0.774 V at the first sampling instant.
+
+The wrappers (`tb/nssar_cosim.sv`, `tb/nssar_restart.sv`) now put out the complement of every output whose reset level is high
+(`sample_top`, `res_rst`, `int_clr`, `lost_clear`, `dac_pa`, `dac_na`), and their bridges invert it back. The operating point then
+holds the reset state, with the top plates at V_CMT over bottoms already in their reset state, and reset changes nothing there. In
+the same 3.2 us copy of the deck at typ, V_CMT is 0.6013 V at the first sampling instant and 0.5998 V at the first valid code.
