@@ -12,8 +12,12 @@ ra_restart: residue amplifier after a clock-loss restart, against the same lane 
 Vdd vdd 0 {vdd}
 
 * CLOCK AND RESET
-* As in the whole-converter decks: the clock is low at the operating point, reset is pulsed at 1 ns.
-Vclk clk_free 0 PULSE(0 {vdd} 10n 100p 100p 31.15n 62.5n)
+* As in the whole-converter decks, the clock is low at the operating point and reset is pulsed at 1 ns.
+* The clock runs in two bursts, one up to the end of lane a and one from the resume of lane b, because
+* its edges would otherwise keep the time step short through the 44 us in which both lanes are halted.
+.param td_late={10n+floor((resume_b-10n)/tslot)*tslot}
+Vclk_early clk_early 0 PULSE(0 {vdd} 10n 100p 100p 31.15n {tslot} {floor((end_a-10n)/tslot)+2})
+Vclk_late clk_free clk_early PULSE(0 {vdd} {td_late} 100p 100p 31.15n {tslot} {floor((end_b-td_late)/tslot)+2})
 Vrst rst_src 0 PWL(0 {vdd} 1n {vdd} 1.1n 0 60n 0 60.1n {vdd})
 Rrst rst_src rst_n 50
 Vcmp cmp_out 0 0
@@ -90,7 +94,7 @@ asign_b one d_share_b NULL NULL d_sign_b d_sign_b_b sign_flop
 .control
 save v(xa.inp) v(xa.inn) v(xa.resp) v(xa.resn) v(xa.xdut.vb) v(amp_en_a) v(bias_en_a) v(code_valid_a) v(clock_lost_a)
 save v(xb.inp) v(xb.inn) v(xb.resp) v(xb.resn) v(xb.xdut.vb) v(amp_en_b) v(bias_en_b) v(code_valid_b) v(clock_lost_b)
-tran 0.5n 56.6u 0 2n
+tran 1n 56.6u 0 10n
 
 * Stop times and the slot length for benches/ra_restart_post.py
 let ts = 62.5n
@@ -101,6 +105,8 @@ echo "slot $&ts" > times.txt
 echo "stop_a $&stop_a" >> times.txt
 echo "stop_b $&stop_b" >> times.txt
 
+* The event-driven logic can repeat a time point, so the waves go out on a 1 ns grid.
+linearize v(xa.inp) v(xa.inn) v(xa.resp) v(xa.resn) v(xa.xdut.vb) v(amp_en_a) v(bias_en_a) v(code_valid_a) v(clock_lost_a) v(xb.inp) v(xb.inn) v(xb.resp) v(xb.resn) v(xb.xdut.vb) v(amp_en_b) v(bias_en_b) v(code_valid_b) v(clock_lost_b)
 set wr_singlescale
 set wr_vecnames
 wrdata ra_restart.txt v(xa.inp) v(xa.inn) v(xa.resp) v(xa.resn) v(xa.xdut.vb) v(amp_en_a) v(bias_en_a) v(code_valid_a) v(clock_lost_a) v(xb.inp) v(xb.inn) v(xb.resp) v(xb.resn) v(xb.xdut.vb) v(amp_en_b) v(bias_en_b) v(code_valid_b) v(clock_lost_b)
