@@ -68,9 +68,9 @@ longer than a run on its own, and it is still above the 30 minutes that CI aims 
 | `dac` | `analog/dac.sp` | split binary cap_cmim array (128u to 1u plus 1u) per side, 3-state bottom-plate drivers, top-plate switches, V_CMT divider |
 | `comparator` | `analog/comparator.sp` | StrongARM with main and auxiliary pairs, SR latch |
 | `integrator` | `analog/integrator.sp` | C_INT per side, differential-only charge sharing, common-mode hold |
-| `ra_core` | `analog/ra_core.sp` | duty-cycled RA with C_RES, duty-cycled constant-gm bias held on 2 pF, clock-loss detector |
+| `ra_core` | `analog/ra_core.sp` | duty-cycled RA with C_RES, duty-cycled constant-gm bias held on 2 pF, latched clock-loss detector |
 | `adc_core` | `analog/adc_core.sp` | the top, connecting the blocks; included by the whole-converter decks |
-| `nssar_ctrl` | `rtl/nssar_ctrl.sv` | slot counter, SAR register, DAC control, refresh, code register, clock gates |
+| `nssar_ctrl` | `rtl/nssar_ctrl.sv` | slot counter, SAR register, DAC control, refresh, code register, clock gates, restart after clock loss |
 
 In the whole-converter decks the logic runs as its RTL in Icarus through ngspice's `d_cosim`, behind bridges with 250 ps
 clock-to-output delay and 80 ps edges (`benches/adc_system.inc`).

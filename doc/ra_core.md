@@ -89,14 +89,47 @@ are in the README.
 | gm per side, uS (dc operating point) | 57 | 48 | 67 | at least about 40 |
 | dc gain (dc operating point) | 34 | 67 | 24 | |
 
+### With the latched detector
+
+We ran every bench again with the latch in place, the real `integrator` cell in the decks and the decks starting from a latched
+trip, one `signoff sim` run per bench and corner on the schematic. The gain, energy, swing memory, hold step and bias settling
+agree with the table above within 0.6 %.
+
+| Figure | typ | slow | fast | Row |
+|---|---|---|---|---|
+| Gain just before a refresh (`ra_gain.gain`) | 18.71 | 18.31 | 17.46 | 13 to 24 |
+| Gain, top plates at V_CMT - 50 mV (`ra_gain`, `top_offset=-0.05`) | 19.59 | 18.56 | 18.80 | 13 to 24 |
+| Gain, top plates at V_CMT + 50 mV (`ra_gain`, `top_offset=0.05`) | 17.73 | SLOW_P | FAST_P | 13 to 24 |
+| Energy per conversion, pJ (`ra_gain.energy_pj`) | 1.13 | 0.72 | 1.77 | at most 1.5 at typ |
+| Swing memory, mV (`ra_gain.swing_diff_mv`) | 0.027 | 0.0005 | 0.61 | at most 3.5 |
+| V_B step at hold opening, mV (`ra_gain.vb_step_mv`) | -0.072 | -0.044 | -0.109 | below 0.3 |
+| Refresh conversion against the next, % (`ra_gain.refresh_gain_pct`) | 0.002 | -0.0004 | -0.063 | within 1 |
+| Halted current, worst of six stop points, nA (`ra_halt.idle_na`) | 2.38 | 0.50 | 46.6 | at most 100 at fast |
+| Clock-loss trip time over the six stop points, ns (`ra_halt`) | 952 to 953 | 1290 to 1291 | 743 to 744 | about 300 to 3000 |
+| Bias settling to 0.1 %, ns (`bias_start.settle_ns`) | 307 | 201 | 279 | at most 500 |
+| Gain after a restart, least and greatest of both cases (`ra_restart`) | 18.73 | 18.31 | 17.36 | 13 to 24 |
+| Gain after a restart against the undisturbed run, worst, % (`ra_restart.gain_change_pct`) | 0.0035 | 0.0081 | 0.0017 | at most 1 |
+| Held V_B after a restart against the undisturbed run, worst, mV (`ra_restart.vb_change_mv`) | 0.0001 | 0.0026 | 0.00005 | |
+| Codes marked valid before the third conversion after a restart (`ra_restart.early_valid_codes`) | 0 | 0 | 0 | 0 |
+
+The halted current at fast is 46.6 nA, against 41.1 nA before the latch. In `ra_restart` the least and greatest gain after a restart agree to the printed digits at every corner,
+and the trip came 943, 1282 and 722 to 735 ns after the stop at typ, slow and fast.
+
+`ra_restart` runs two lanes of `ra_core`, the `integrator` and the logic (both controllers in one Icarus process through d_cosim)
+in one deck. The top plates are cap_cmim fed through 1 kOhm from a residue source that holds them at V_CMT while the logic tracks
+and carries a residue of 7.8 mV, its sign turned at every share. Lane a stops in slot 9 of the refresh conversion after reset for
+5 us, and lane b stops in slot 15 of its third conversion for 50 us. The gain and held V_B are taken from the two regular
+conversions after each restart's refresh, and lane b's first three conversions are the undisturbed run they are compared with.
+
 At fast most of the swing memory is the testbench's own top-plate switch: without the amplifier the same swings leave 13.6 uV per
 sign on the top plates, which is 0.49 mV at the output.
 
 Across the 30 mismatch samples at slow the gain has a mean of 18.12 and a standard deviation of 0.76, the refresh conversion stays
 within 0.005 % of the next, and the hold step stays between -0.047 and -0.041 mV.
 
-One run takes about 90 to 130 s of CPU for `ra_gain`, 170 to 190 s for `ra_halt` (six stop points in one deck) and 10 to 13 s for
-`bias_start`.
+With the stand-in, one run took about 90 to 130 s of CPU for `ra_gain`, 170 to 190 s for `ra_halt` (six stop points in one deck)
+and 10 to 13 s for `bias_start`. With the real integrator and the latch, `ra_gain` takes 145 to 175 s, `ra_halt` 258 to 290 s,
+`bias_start` 21 to 23 s and `ra_restart` 232 to 269 s of CPU, each as timed around `signoff sim`.
 
 The output node carries about 19 fF to ground with the amplifier connected and 6.8 fF with it disconnected (ac, typ). Because the
 output common mode differs from V_CMT by up to 0.19 V, each share moves the integrator common mode by up to about 1.6 mV, which the
@@ -107,4 +140,7 @@ depends on the top-plate capacitance (about 1 pF per side here) and the converte
 ## Not yet done
 
 - The crossings outside the corners, the .noise estimate of the amplifier and the layout have not been run.
+- `ra_restart` feeds the top plates from a residue source in place of the DAC. The whole converter has been run through a restart
+  only in a shortened copy of the `converter` deck at typ.
+- The 30-sample mismatch run of `ra_gain` has not been repeated with the latch and the real integrator.
 - The energy at fast (1.76 pJ) is above 1.5 pJ. The row binds at typ only.

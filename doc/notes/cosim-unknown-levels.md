@@ -23,3 +23,8 @@ The wrappers (`tb/nssar_cosim.sv`, `tb/nssar_restart.sv`) now put out the comple
 (`sample_top`, `res_rst`, `int_clr`, `lost_clear`, `dac_pa`, `dac_na`), and their bridges invert it back. The operating point then
 holds the reset state, with the top plates at V_CMT over bottoms already in their reset state, and reset changes nothing there. In
 the same 3.2 us copy of the deck at typ, V_CMT is 0.6013 V at the first sampling instant and 0.5998 V at the first valid code.
+
+A restart resets the DAC register and raises `sample_top` in the same clock. The DAC's split halves keep the common mode of the
+bottoms close to that of the reset state, so little charge reaches V_CMT. In an 11 us copy of the deck at typ with the clock
+stopped for 5 us in the third conversion, V_CMT dipped to 0.576 V for a few ns at the restart, and was 0.5998 V at the restart's
+first sampling instant and 0.5994 V at the sampling instant of its first valid code.

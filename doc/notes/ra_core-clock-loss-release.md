@@ -25,3 +25,13 @@ let go, and nothing reported it to the logic.
   share, and `code_valid` stays low until the third conversion after the restart. `lost_clear` is also high through reset and for
   three clocks after it, which releases the trip from the operating point.
 - The RA decks start from a latched trip and pulse `lost_clear` before the first refresh. `ra_restart` checks both restarts.
+
+## Result
+
+In `ra_restart` (schematic), the gain in the regular conversions after each restart is within 0.0035 % (typ), 0.0081 % (slow) and
+0.0017 % (fast) of the undisturbed run, the held V_B within 0.003 mV, and no code was marked valid before the third conversion
+after either restart. The detector tripped 943 ns (typ), 1282 ns (slow) and 722 to 735 ns (fast) after the clock stopped.
+
+In a copy of the `converter` deck at typ (schematic, in the run folder) with the clock stopped for 5 us in slot 9 of the third
+conversion, `clock_lost` rose 0.97 us after the stop, the logic raised `lost_clear` on the third rising clock edge after the
+clock returned, the refresh began two edges later, and the first valid code came in the third conversion after it.
