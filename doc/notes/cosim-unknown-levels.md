@@ -26,5 +26,5 @@ the same 3.2 us copy of the deck at typ, V_CMT is 0.6013 V at the first sampling
 
 A restart resets the DAC register and raises `sample_top` in the same clock. The DAC's split halves keep the common mode of the
 bottoms close to that of the reset state, so little charge reaches V_CMT. In an 11 us copy of the deck at typ with the clock
-stopped for 5 us in the third conversion, V_CMT dipped to 0.576 V for a few ns at the restart, and was 0.5998 V at the restart's
+stopped for 5 us in the third conversion, V_CMT dipped to 0.576 V for about 5 ns at the restart, and was 0.5998 V at the restart's
 first sampling instant and 0.5994 V at the sampling instant of its first valid code.
