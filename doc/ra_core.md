@@ -99,7 +99,7 @@ agree with the table above within 0.6 %.
 |---|---|---|---|---|
 | Gain just before a refresh (`ra_gain.gain`) | 18.71 | 18.31 | 17.46 | 13 to 24 |
 | Gain, top plates at V_CMT - 50 mV (`ra_gain`, `top_offset=-0.05`) | 19.59 | 18.56 | 18.80 | 13 to 24 |
-| Gain, top plates at V_CMT + 50 mV (`ra_gain`, `top_offset=0.05`) | 17.73 | SLOW_P | FAST_P | 13 to 24 |
+| Gain, top plates at V_CMT + 50 mV (`ra_gain`, `top_offset=0.05`) | 17.73 | 18.08 | 15.90 | 13 to 24 |
 | Energy per conversion, pJ (`ra_gain.energy_pj`) | 1.13 | 0.72 | 1.77 | at most 1.5 at typ |
 | Swing memory, mV (`ra_gain.swing_diff_mv`) | 0.027 | 0.0005 | 0.61 | at most 3.5 |
 | V_B step at hold opening, mV (`ra_gain.vb_step_mv`) | -0.072 | -0.044 | -0.109 | below 0.3 |
