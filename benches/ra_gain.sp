@@ -34,7 +34,7 @@ Vclr clrs 0 PWL(0 {vdd} {t0-tr} {vdd} {t0} 0)
 Rclr clrs int_clr {rs}
 Vlc lcs 0 PWL(0 0 {t0-2*tslot} 0 {t0-2*tslot+tr} {vdd} {t0-tslot} {vdd} {t0-tslot+tr} 0)
 Rlc lcs lost_clear {rs}
-* sample_top is also high through reset, so the top plates start at V_CMT
+* sample_top is also high through reset, so the top plates start at their common mode
 Vst sts 0 PULSE({vdd} 0 {t0+2*tslot} {tr} {tr} {tconv-2*tslot-tr} {tconv})
 Rst sts sample_top {rs}
 Vstb stbs 0 PULSE(0 {vdd} {t0+2*tslot} {tr} {tr} {tconv-2*tslot-tr} {tconv})
