@@ -23,6 +23,8 @@ The wrappers (`tb/nssar_cosim.sv`, `tb/nssar_restart.sv`) now put out the comple
 (`sample_top`, `res_rst`, `int_clr`, `lost_clear`, `dac_pa`, `dac_na`), and their bridges invert it back. The operating point then
 holds the reset state, with the top plates at V_CMT over bottoms already in their reset state, and reset changes nothing there. In
 the same 3.2 us copy of the deck at typ, V_CMT is 0.6013 V at the first sampling instant and 0.5998 V at the first valid code.
+The full `converter` bench at typ (`signoff sim`, schematic) gives the same two figures, 0.5991 V at the last sampling instant, a
+worst code error of 0.70 LSB and an integrator common mode within 0.30 mV of V_CMT.
 
 A restart resets the DAC register and raises `sample_top` in the same clock. The DAC's split halves keep the common mode of the
 bottoms close to that of the reset state, so little charge reaches V_CMT. In an 11 us copy of the deck at typ with the clock
