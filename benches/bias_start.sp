@@ -50,7 +50,7 @@ Xint resp resn intp intn vcmt share res_rst int_clr vddb 0 integrator
 
 
 .control
-save v(xdut.vb) i(vdd) v(clock_lost)
+save v(xdut.vb) i(vdd)
 tran 0.2n 0.95u
 
 * Settling is judged by benches/ra_post.py up to the opening of the hold switch.
