@@ -37,10 +37,19 @@ disabled, the mirror gate is pulled to vdd and a series switch blocks the leakag
 ## Clock-loss detector
 
 Two timers watch the buffered clock: one charges a 110 fF capacitor from a 70 nA long-channel PMOS while the clock is high and is
-reset while it is low, and the other does the opposite. If either timer crosses its inverter threshold, a keeper latches it high and
-`dead` rises. `dead` gates `amp_en` and `bias_hold` directly and `bias_en` two gates later, so the hold switch opens first. Once
-tripped, every node sits at a rail and the core draws only leakage. After a trip V_B is not trusted, and the next conversion must be
-a refresh.
+reset while it is low, and the other does the opposite. If either timer crosses its inverter threshold, a keeper holds it high and
+`dead` rises. `dead` sets a latch of two NOR gates, which the logic clears with `lost_clear`. The latch is set-dominant, so a
+`lost_clear` that arrives while the clock is still missing leaves it set. Its output gates `amp_en` and `bias_hold` directly and
+`bias_en` two gates later, so the hold switch opens first, and it leaves the core on `clock_lost`.
+
+The timers release as soon as the clock returns, but the latch keeps the RA off, the hold switch open and the bias off until
+`lost_clear`. This matters because V_B on C_B is not trusted after a trip. The logic synchronises `clock_lost`, restarts as after a
+reset and pulses `lost_clear`, and its next conversion is a full refresh. Once tripped, every node sits at a rail and the core draws
+only leakage.
+
+A clock held low at the operating point trips the detector at t = 0, so every deck and the logic start from a latched trip.
+The logic holds `lost_clear` high through reset and for three clocks after it, which releases a trip that the clock has already
+cleared from the timers.
 
 ## Ports
 
@@ -54,6 +63,8 @@ a refresh.
 | res_rst | in | C_RES reset and clamps |
 | bias_en | in | bias on, slots 0 to 10 of a refresh conversion |
 | bias_hold | in | hold switch closed, falling edge in slot 0 to falling edge in slot 10 of a refresh conversion |
+| lost_clear | in | clears the clock-loss latch while the clock runs; has no effect while the clock is missing |
+| clock_lost | out | clock-loss latch, high from a trip until `lost_clear` |
 | vdd, vss | supply | 1.2 V |
 
 ## Results
@@ -79,14 +90,47 @@ are in the README.
 | gm per side, uS (dc operating point) | 57 | 48 | 67 | at least about 40 |
 | dc gain (dc operating point) | 34 | 67 | 24 | |
 
+### With the latched detector
+
+We ran every bench again with the latch in place, the real `integrator` cell in the decks and the decks starting from a latched
+trip, one `signoff sim` run per bench and corner on the schematic. The gain, energy, swing memory, hold step and bias settling
+agree with the table above within 0.6 %.
+
+| Figure | typ | slow | fast | Row |
+|---|---|---|---|---|
+| Gain just before a refresh (`ra_gain.gain`) | 18.71 | 18.31 | 17.46 | 13 to 24 |
+| Gain, top plates at V_CMT - 50 mV (`ra_gain`, `top_offset=-0.05`) | 19.59 | 18.56 | 18.80 | 13 to 24 |
+| Gain, top plates at V_CMT + 50 mV (`ra_gain`, `top_offset=0.05`) | 17.73 | 18.08 | 15.90 | 13 to 24 |
+| Energy per conversion, pJ (`ra_gain.energy_pj`) | 1.13 | 0.72 | 1.77 | at most 1.5 at typ |
+| Swing memory, mV (`ra_gain.swing_diff_mv`) | 0.027 | 0.0005 | 0.61 | at most 3.5 |
+| V_B step at hold opening, mV (`ra_gain.vb_step_mv`) | -0.072 | -0.044 | -0.109 | below 0.3 |
+| Refresh conversion against the next, % (`ra_gain.refresh_gain_pct`) | 0.002 | -0.0004 | -0.063 | within 1 |
+| Halted current, worst of six stop points, nA (`ra_halt.idle_na`) | 2.38 | 0.50 | 46.6 | at most 100 at fast |
+| Clock-loss trip time over the six stop points, ns (`ra_halt`) | 952 to 953 | 1290 to 1291 | 743 to 744 | about 300 to 3000 |
+| Bias settling to 0.1 %, ns (`bias_start.settle_ns`) | 307 | 201 | 279 | at most 500 |
+| Gain after a restart, least and greatest of both cases (`ra_restart`) | 18.73 | 18.31 | 17.36 | 13 to 24 |
+| Gain after a restart against the undisturbed run, worst, % (`ra_restart.gain_change_pct`) | 0.0035 | 0.0081 | 0.0017 | at most 1 |
+| Held V_B after a restart against the undisturbed run, worst, mV (`ra_restart.vb_change_mv`) | 0.0001 | 0.0026 | 0.00005 | |
+| Codes marked valid before the third conversion after a restart (`ra_restart.early_valid_codes`) | 0 | 0 | 0 | 0 |
+
+The halted current at fast is 46.6 nA, against 41.1 nA before the latch. In `ra_restart` the least and greatest gain after a restart agree to the printed digits at every corner,
+and the trip came 943, 1282 and 722 to 735 ns after the stop at typ, slow and fast.
+
+`ra_restart` runs two lanes of `ra_core`, the `integrator` and the logic (both controllers in one Icarus process through d_cosim)
+in one deck. The top plates are cap_cmim fed through 1 kOhm from a residue source that holds them at V_CMT while the logic tracks
+and carries a residue of 7.8 mV, its sign turned at every share. Lane a stops in slot 9 of the refresh conversion after reset for
+5 us, and lane b stops in slot 15 of its third conversion for 50 us. The gain and held V_B are taken from the two regular
+conversions after each restart's refresh, and lane b's first three conversions are the undisturbed run they are compared with.
+
 At fast most of the swing memory is the testbench's own top-plate switch: without the amplifier the same swings leave 13.6 uV per
 sign on the top plates, which is 0.49 mV at the output.
 
 Across the 30 mismatch samples at slow the gain has a mean of 18.12 and a standard deviation of 0.76, the refresh conversion stays
 within 0.005 % of the next, and the hold step stays between -0.047 and -0.041 mV.
 
-One run takes about 90 to 130 s of CPU for `ra_gain`, 170 to 190 s for `ra_halt` (six stop points in one deck) and 10 to 13 s for
-`bias_start`.
+With the stand-in, one run took about 90 to 130 s of CPU for `ra_gain`, 170 to 190 s for `ra_halt` (six stop points in one deck)
+and 10 to 13 s for `bias_start`. With the real integrator and the latch, `ra_gain` takes 145 to 175 s, `ra_halt` 258 to 290 s,
+`bias_start` 21 to 23 s and `ra_restart` 232 to 269 s of CPU, each as timed around `signoff sim`.
 
 The output node carries about 19 fF to ground with the amplifier connected and 6.8 fF with it disconnected (ac, typ). Because the
 output common mode differs from V_CMT by up to 0.19 V, each share moves the integrator common mode by up to about 1.6 mV, which the
@@ -136,7 +180,7 @@ of wiring capacitance.
 | V_B step at hold opening, mV (`ra_gain.vb_step_mv`) | -0.070 | -0.036 | -0.126 | below 0.3 |
 | Refresh conversion against the next, % (`ra_gain.refresh_gain_pct`) | 0.24 | 0.77 | -0.001 | within 1 |
 
-The gain row can't be signed off until the integrator is drawn, so it is listed in `signoff/pending`. At typ the gain is 1.33 lower
+At typ the gain is 1.33 lower
 than on the schematic with its estimated wire loads (18.49 in the same bench, with the same unit devices), whose estimate put 2 fF
 on each amplifier output where the layout has 13 fF (doc/notes/ra_core-layout-output-wiring.md). The energy at typ stays just below
 1.5 pJ only because the logic sits beside the amplifier and the nets that switch on every clock are kept short
@@ -145,7 +189,9 @@ V_B diode node, which decays once the bias is off (doc/notes/ra_core-layout-vb-c
 
 ## Not yet done
 
-- The crossings outside the corners and the .noise estimate of the amplifier have not been run.
+- The .noise estimate of the amplifier has not been run.
 - On the extracted layout the refresh conversion differs from the next by 0.77 % at slow (0.0025 % on the schematic), and only
   part of that is traced.
+- `ra_restart` feeds the top plates from a residue source in place of the DAC. The whole converter has been run through a restart
+  only in a shortened copy of the `converter` deck at typ.
 - The energy at fast (1.76 pJ on the schematic, 2.18 pJ on the extracted layout) is above 1.5 pJ. The row binds at typ only.
