@@ -82,7 +82,7 @@ Xdut inp inn resp resn vcmt clk amp_en res_rst bias_en bias_hold lost_clear cloc
 Xint resp resn intp intn vcmt share res_rst int_clr vddb 0 integrator
 
 * Sixteen conversions of a small core: a 0.1 fC charge tolerance and a 4 ns largest step cut the
-* CPU time fourfold and move the gain by under 0.1 %.
+* CPU time fourfold, and on the extracted core at typ move the gain by -0.4 % and the energy by -1 %.
 .option chgtol=1e-13
 
 .control

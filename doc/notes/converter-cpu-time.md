@@ -13,4 +13,6 @@ for 8,500 time points). KLU instead of the default sparse solver saved 5 %, and 
 saved nothing. The charge tolerance did: with `chgtol=1e-13` (0.1 fC, against the default 0.01 fC) the whole 18-conversion
 `adc_static` deck at +0.9 of full scale at typ took 440 s of CPU instead of 766 s, and gave the same 16 codes (all 486, an
 error of 0.0195 %FS) on the same machine under the same load. Both whole-converter decks now set it. The block benches keep
-the default, except the residue-amplifier decks, whose gain moved by 0.04 % with it.
+the default, except `ra_gain`, which also takes a 4 ns largest step. There the two took a run from 212 s to 45 s of CPU.
+On the schematic core at typ the gain moved by 0.04 %; on the extracted core at typ it moved from 17.16 to 17.10 (-0.4 %)
+and the energy from 1.464 to 1.449 pJ (-1 %), against the row's 1.5 pJ.
