@@ -42,9 +42,9 @@ COMMON_MODE_CORNERS := typ_cm045,typ_cm055,slow_cm045,slow_cm055,fast_cm045,fast
 
 crossings: rtl
 	mkdir -p $(BUILD)/crossings
-	-signoff sim benches/crossings.toml sampler dac comparator integrator bias_start ra_gain --corner $(CROSSING_CORNERS) -j 8 --out $(BUILD)/crossings/blocks > $(BUILD)/crossings/blocks.txt 2>&1
-	-signoff sim benches/crossings.toml dac --corner fast_hot_low_cm045_fs09 -j 1 --out $(BUILD)/crossings/dac > $(BUILD)/crossings/dac.txt 2>&1
-	-signoff sim benches/crossings.toml converter --corner $(COMMON_MODE_CORNERS) -j 6 --out $(BUILD)/crossings/converter > $(BUILD)/crossings/converter.txt 2>&1
+	-signoff sim benches/crossings.toml sampler dac comparator integrator bias_start ra_gain --corner $(CROSSING_CORNERS) --samples 0 -j 8 --out $(BUILD)/crossings/blocks > $(BUILD)/crossings/blocks.txt 2>&1
+	-signoff sim benches/crossings.toml dac --corner fast_hot_low_cm045_fs09 --samples 0 -j 1 --out $(BUILD)/crossings/dac > $(BUILD)/crossings/dac.txt 2>&1
+	-signoff sim benches/crossings.toml converter --corner $(COMMON_MODE_CORNERS) --samples 0 -j 6 --out $(BUILD)/crossings/converter > $(BUILD)/crossings/converter.txt 2>&1
 	cat $(BUILD)/crossings/blocks.txt $(BUILD)/crossings/dac.txt $(BUILD)/crossings/converter.txt > $(BUILD)/crossings/results.txt
 	@echo "wrote $(BUILD)/crossings/results.txt"
 
