@@ -1,0 +1,46 @@
+# Crossings
+
+We ran `make crossings` once, at commit 3d5e9a1, outside CI. It runs each block's shortest bench at the crossings of the
+specification's ranges, the `dac` bench with a top plate driven to the supply, and the whole converter at input common modes
+of 0.45 and 0.55 V. The corners are defined in `benches/crossings.toml`, on top of the sign-off configuration, and signoff ran
+at most 8 simulations at a time, one ngspice thread each, without mismatch samples. `ra_core` is its extracted layout
+(capacitance only), every other block its schematic. The target writes every printed figure and row to
+`build/crossings/results.txt`.
+
+| Corner | Process | Supply | Temperature | Passives |
+|---|---|---|---|---|
+| `slow_hot` | ss | 1.08 V | 105 C | wcs |
+| `fast_cold` | ff | 1.32 V | -40 C | bcs |
+| `fast_hot_low` | ff | 1.08 V | 105 C | bcs |
+| `typ_bcs`, `typ_wcs` | tt | 1.2 V | 27 C | bcs, wcs |
+| `sf`, `fs` | sf, fs | 1.2 V | 27 C | typical |
+
+## Blocks
+
+| Figure (row limit) | slow_hot | fast_cold | fast_hot_low | typ_bcs | typ_wcs | sf | fs |
+|---|---|---|---|---|---|---|---|
+| `sampler.ron_ohm` (at most 500) | 298 | 119 | 215 | 175 | 170 | 186 | 161 |
+| `dac.settle_ns` (at most 25) | 4.2 | 2.5 | 2.1 | 3.3 | 3.8 | 2.8 | 4.0 |
+| `dac.hold_leak_lsb`, 0.45 V, 0.9 FS, 1.08 V (at most 0.1) | 0.023 | 0.028 | 0.006 | 0.030 | 0.024 | 0.025 | 0.028 |
+| `comparator.k` (0.397 to 0.661) | 0.587 | 0.490 | 0.597 | 0.531 | 0.526 | 0.524 | 0.533 |
+| `comparator.k_spread_pct` (at most 25) | 2.5 | 3.5 | 1.2 | 3.4 | 2.8 | 3.3 | 3.2 |
+| `comparator.decide_ns` (at most 15) | 9.1 | 2.8 | 5.1 | 4.6 | 4.9 | 4.6 | 4.9 |
+| `comparator.noise_uv` (at most 300) | 234 | 161 | 260 | 204 | 193 | 200 | 210 |
+| `integrator.cm_error_mv` (at most 10) | 2.2 | 2.9 | 2.4 | 2.7 | 2.3 | 2.5 | 2.5 |
+| `integrator.leak_mv_per_us` (at most 0.8) | 0.017 | 0.012 | 0.017 | 0.006 | 0.009 | 0.005 | 0.0005 |
+| `bias_start.settle_ns` (at most 500) | **573** | 250 | 408 | 341 | 390 | 379 | 356 |
+| `ra_gain.gain` (13 to 24) | **3.19** | **26.3** | **1.98** | 18.2 | 15.9 | 18.0 | 16.4 |
+| `ra_gain.gain`, top plates at V_CMT - 50 mV | **7.8** | **27.2** | **6.0** | 19.5 | 16.8 | 18.7 | 17.5 |
+| `ra_gain.gain`, top plates at V_CMT + 50 mV | **0.94** | **24.9** | **0.61** | 17.1 | 15.0 | 16.9 | 15.0 |
+| `ra_gain.energy_pj` (at most 1.5, binds at typ) | 1.13 | 1.85 | 1.48 | 1.51 | 1.40 | 1.45 | 1.44 |
+
+The comparator, integrator, sampler and DAC hold every row at every crossing. The DAC's top plate at 1.065 V leaks at most
+0.030 LSB before the MSB step (see `dac-top-plate-leak.md`).
+
+The residue amplifier does not. At 105 C with a 1.08 V supply its gain falls to 3.2 (ss) and 2.0 (ff), and at ff, 1.32 V and
+-40 C it rises to 26.3. A probe of the `slow_hot` run at the end of the amplifier slot read both outputs at 0.35 to 0.38 V
+and the input pair's common source at 0.30 V, so the input pair has under 0.1 V across it and works in triode. The
+diode-connected PMOS loads (0.25 um x 1 um) need about 0.7 V of source-gate voltage, which leaves too little of a 1.08 V
+supply once the threshold's temperature shift and the header's drop are taken. At fast and cold the same loads give more
+dc gain than the 0.58 time constants allow for. The bias also settles in 573 ns at `slow_hot`, against 500 ns. These
+cases are not mended yet and stand in `signoff/pending`: a mend changes the amplifier's loads, and with them the drawn core.
