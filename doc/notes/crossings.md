@@ -44,3 +44,27 @@ diode-connected PMOS loads (0.25 um x 1 um) need about 0.7 V of source-gate volt
 supply once the threshold's temperature shift and the header's drop are taken. At fast and cold the same loads give more
 dc gain than the 0.58 time constants allow for. The bias also settles in 573 ns at `slow_hot`, against 500 ns. These
 cases are not mended yet and stand in `signoff/pending`: a mend changes the amplifier's loads, and with them the drawn core.
+
+## Whole converter at 0.45 and 0.55 V input common mode
+
+The same run took the `converter` bench (18 conversions of a -1 dBFS sine at 31.25 kHz) to input common modes of 0.45 and
+0.55 V at typ, slow and fast. Besides the track error it prints the largest differential integrator voltage at the sampling
+instants, the growth of its rms from the first to the second half of the record, and the lag-1 correlation of the code error.
+
+| Corner, input common mode | track error, LSB | integrator, largest mV | growth | lag-1 correlation | V_CMT at the first code, mV |
+|---|---|---|---|---|---|
+| typ, 0.45 V | ngspice stopped | | | | |
+| typ, 0.55 V | 0.96 | 5.7 | 0.88 | -0.59 | **5.1** |
+| slow, 0.45 V | ngspice stopped | | | | |
+| slow, 0.55 V | 1.39 | 4.6 | 1.03 | -0.09 | 3.4 |
+| fast, 0.45 V | 0.70 | 4.1 | 0.68 | -0.06 | 2.1 |
+| fast, 0.55 V | 0.57 | 6.3 | 0.84 | 0.01 | **6.6** |
+
+At 0.55 V the loop no longer grows: the first cut's integrator rose to ±41 mV in a limit cycle there, and now it stays within
+6.3 mV at every corner. Sixteen codes of a slow sine give a noisy lag-1 correlation, so these figures show no growth but do
+not by themselves show how much shaping is left; the model will carry that.
+
+At 0.45 V, typ and slow, ngspice stopped with 'timestep too small' at 10.5 us (typ), in the eleventh conversion. We have not
+found the cause. V_CMT at the first valid code is 5.1 mV (typ) and 6.6 mV (fast) off at 0.55 V, against 5 mV at the nominal
+common mode: the top plates sit about 48 mV below V_CMT during the first conversions and pull it down when they return.
+These three cases stand in `signoff/pending`.
