@@ -14,9 +14,9 @@ xadc vinp vinn vref clk rst_n code8 code7 code6 code5 code4 code3 code2 code1 co
 esample_top sample_top 0 xadc.sample_top 0 1
 vlevel level 0 {level}
 
-* The default relative tolerance and a charge tolerance of 0.1 fC hold the whole converter to about
-* 25 s of CPU per conversion at typ; the codes equal those of the default 0.01 fC.
-.option reltol=1e-3 chgtol=1e-13
+* The default relative tolerance holds the whole converter to about 45 s of CPU per conversion at typ.
+* A 0.1 fC charge tolerance was faster, but stopped the slow corner with 'timestep too small'.
+.option reltol=1e-3
 .tran 1n 18.0725u
 .control
 save v(sample_top) v(code_valid) v(level) v(vinp) v(vinn) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)

@@ -40,9 +40,9 @@ def write_deck(folder, centre, common):
     saves = " ".join(f"v({name})" for name in WAVES)
     deck = f"""* whole converter, sine record
 {header}
-* The default relative tolerance and a charge tolerance of 0.1 fC hold the whole converter to about
-* 25 s of CPU per conversion at typ; the codes equal those of the default 0.01 fC.
-.option reltol=1e-3 chgtol=1e-13
+* The default relative tolerance holds the whole converter to about 45 s of CPU per conversion at typ.
+* A 0.1 fC charge tolerance was faster, but stopped the slow corner with 'timestep too small'.
+.option reltol=1e-3
 {netlist}
 {core}
 {system}

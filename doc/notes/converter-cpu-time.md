@@ -12,7 +12,10 @@ Nearly all of the remaining time is device evaluation (118 of 134 s on a 3-conve
 for 8,500 time points). KLU instead of the default sparse solver saved 5 %, and a larger largest step added iterations and
 saved nothing. The charge tolerance did: with `chgtol=1e-13` (0.1 fC, against the default 0.01 fC) the whole 18-conversion
 `adc_static` deck at +0.9 of full scale at typ took 440 s of CPU instead of 766 s, and gave the same 16 codes (all 486, an
-error of 0.0195 %FS) on the same machine under the same load. Both whole-converter decks now set it. The block benches keep
-the default, except `ra_gain`, which also takes a 4 ns largest step. There the two took a run from 212 s to 45 s of CPU.
+error of 0.0195 %FS) on the same machine under the same load. Both whole-converter decks took it, and the first sign-off run with the new comparator (separate tails, output
+buffers and the auxiliary freeze) then stopped with 'timestep too small': the converter at slow at 264 ns, at its first
+comparison, and five of the nine `adc_static` levels. A copy of the slow converter deck ran past that point with the default
+charge tolerance, with reltol 1e-4, or with gmin raised to 1e-11. The whole-converter decks are back on the default charge
+tolerance. The block benches keep the default too, except `ra_gain`, which also takes a 4 ns largest step. There the two took a run from 212 s to 45 s of CPU.
 On the schematic core at typ the gain moved by 0.04 %; on the extracted core at typ it moved from 17.16 to 17.10 (-0.4 %)
 and the energy from 1.464 to 1.449 pJ (-1 %), against the row's 1.5 pJ.
