@@ -75,9 +75,9 @@ longer than a run on its own, and it is still above the 30 minutes that CI aims 
 |---|---|---|
 | `sampler` | `analog/sampler.sp` | bootstrap circuit per side for the bottom-plate input switches |
 | `dac` | `analog/dac.sp` | split binary cap_cmim array (128u to 1u plus 1u) per side, 3-state bottom-plate drivers, top-plate switches, V_CMT divider |
-| `comparator` | `analog/comparator.sp` | StrongARM with main and auxiliary pairs, SR latch |
+| `comparator` | `analog/comparator.sp` | StrongARM with main and auxiliary pairs on separate saturated tails, SR latch |
 | `integrator` | `analog/integrator.sp` | C_INT per side, differential-only charge sharing, common-mode hold |
-| `ra_core` | `analog/ra_core.sp` | duty-cycled RA with C_RES, duty-cycled constant-gm bias held on 2 pF, latched clock-loss detector |
+| `ra_core` | `analog/ra_core.sp`, drawn by `layout/ra_core.py` | duty-cycled RA with C_RES, duty-cycled constant-gm bias held on 2 pF, latched clock-loss detector |
 | `adc_core` | `analog/adc_core.sp` | the top, connecting the blocks; included by the whole-converter decks |
 | `nssar_ctrl` | `rtl/nssar_ctrl.sv` | slot counter, SAR register, DAC control, refresh, code register, clock gates, restart after clock loss |
 
@@ -93,9 +93,13 @@ only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed 
 ```
 make converter    # whole converter at typical, writes doc/converter_typ.png (code against input)
 make test         # the tests of the project's own measurements
+make layout       # draws ra_core into build/gds/ra_core.gds
+make crossings    # outside CI: the blocks at the crossings and the converter at 0.45 and 0.55 V input common mode
 ```
 
-`.ci/run` builds everything, runs the tests and runs `signoff run` on each configuration in `signoff/`.
+`.ci/run` builds everything, runs the tests and runs `signoff run` on each configuration in `signoff/`: `adc.toml` (every
+row of the converter, kind models, with `ra_core` extracted) and `ra_core.toml` (the drawn core alone, kind analog, with DRC,
+LVS and extraction). It also needs KLayout, Magic and Netgen, which signoff uses for the drawn core.
 
 ## Repository
 
@@ -103,7 +107,8 @@ make test         # the tests of the project's own measurements
 |---|---|
 | `analog/` | one block a file, hand-written SPICE |
 | `benches/` | ngspice decks and the scripts that measure them |
-| `rtl/`, `tb/` | SystemVerilog logic and its simulation wrapper |
+| `rtl/`, `tb/` | SystemVerilog logic and its simulation wrappers |
+| `layout/` | the KLayout script of the drawn core and its picture script |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | pytest, with inputs in `tests/cases/` |
+| `tests/` | pytest, with inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | design review, design notes |
