@@ -13,7 +13,7 @@ ngspice). Every stop we saw falls on a rising edge of the comparator clock:
 | `converter` at 0.45 V input common mode, typ and slow (`make crossings`) | 0.1 fC | 10.5 us (typ) |
 
 The comparator bench alone, which drives the clock from a source through 200 Ohm, never stopped, and the first cut's
-comparator ran the same decks at every corner. In the whole converter the clock comes from the logic's bridge with 80 ps
+comparator ran the whole-converter decks at every corner in the previous sign-off run, with the schematic core and the logic without the restart. In the whole converter the clock comes from the logic's bridge with 80 ps
 edges.
 
 On copies of the stopped decks we tried solver settings only. The slow converter deck ran past 264 ns with the default
