@@ -20,54 +20,42 @@ second input pair in the next conversion. This gives NTF(z) = (1 − a·z⁻¹)/
 
 ## Results
 
-All figures below come from one sign-off run, `signoff run signoff/adc.toml` inside `.ci/run` on a clean clone, on the
-schematic (hand-written SPICE with estimated wire loads, no layout extracted yet) at the three sign-off corners: typ (tt,
-1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 105 C, bcs passives). Nothing here comes from the
-model or from an extracted layout, because neither exists yet.
+The figures below come from one sign-off run: `.ci/run` on a clean clone of commit cc65cd4 with an empty HOME, which ran
+`signoff run` on `signoff/adc.toml` and `signoff/ra_core.toml`. In both, `ra_core` is simulated from its extracted layout
+(capacitance only), with every other block from its schematic with estimated wire loads. The corners are typ (tt, 1.2 V,
+27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 105 C, bcs passives). Nothing here comes from the model,
+which is not built yet. `signoff run signoff/ra_core.toml` ends in SIGNOFF PASS (DRC, LVS, extraction and the gain row), and
+`signoff run signoff/adc.toml` ends in SIGNOFF OPEN with every failed row in `signoff/pending`.
 
 | Row (specification) | Limit | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Whole ADC on transistors, worst code against the sampled input | ≤ 4 LSB | 0.88 | 1.26 | 0.90 | `converter` |
-| Mean of 16 codes against ideal at -0.9, 0, +0.9 FS (worst level) | ≤ 0.4 %FS | 0.020 | 0.020 | 0.005 | `adc_static` |
-| RA gain just before a bias refresh | 13 to 24 | 18.71 | 18.31 | 17.46 | `ra_gain` |
-| RA gain, 30 mismatch samples at slow (least to greatest) | 13 to 24 | | 16.59 to 19.93 | | `ra_gain` |
-| RA and bias energy per conversion | ≤ 1.5 pJ at typ | 1.13 | | | `ra_gain` |
-| RA and bias current with clocks halted (worst of six stop points) | ≤ 100 nA at fast | | | 41.1 | `ra_halt` |
-| Bias settling to 0.1 % from zero | ≤ 500 ns | 307 | 201 | 279 | `bias_start` |
-| Whole-ADC power | ≤ 40 µW at typ | not measured: the logic's routed power is not built | | | |
-| SNDR on the model, and model against transistors | ≥ 70 dB, ≤ 15 % | not measured: the model is not built | | | |
+@@SPEC@@
+
+The whole-converter rows are not met: with the comparator on separate tails the typ records stop with ngspice's 'timestep
+too small' at a rising edge of the comparator clock (`doc/notes/converter-timestep.md`), so they are listed in
+`signoff/pending`. The code plot below is still the first cut's record at typ, from the previous sign-off run (schematic
+core, first-cut comparator), drawn by `benches/plot_codes.py`.
 
 ![Code against input at typ](doc/converter_typ.png)
 
-The plot is the `converter` record at typ from the same run (schematic), drawn by `benches/plot_codes.py`.
-
 | Own figure | Target | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Analog and reference power of the whole converter (logic excluded) | | 5.79 µW | 4.86 µW | 7.50 µW | `converter` |
-| Integrator common mode against V_CMT, sine record | ≤ 10 mV | 2.7 | 1.1 | 5.0 | `converter` |
-| Comparator decision for 1 mV † | ≤ 15 ns | 4.7 | 6.9 | 3.8 | `comparator` |
-| Comparator input noise, estimate from .noise † | ≤ 300 µV | 205 | 154 | 262 | `comparator` |
-| k = gm_aux/gm_main with both inputs at V_CMT † | about 0.53 | 0.529 | 0.519 | 0.535 | `comparator` |
-| Largest change of k, main pair at V_CMT ± 50 mV or integrator at V_CMT ± 10 mV † | ≤ 25 % | 3.2 % | 3.8 % | 3.4 % | `comparator` |
-| k over 10 mismatch samples at slow (least to greatest) † | within 25 % of typ | | 0.502 to 0.535 | | `comparator` |
-| Comparator power at 1 MS/s, static bias included † | about 4 µW at typ | 5.13 µW | 3.80 µW | 7.48 µW | `comparator` |
-| Comparator tail margin above saturation, main pair at V_CMT − 50 mV † | ≥ 100 mV at slow | 168 | 116 | 223 | `comparator` |
-| Integrator pole a, restore loss included (share ratio 0.889) | about 0.89 | 0.878 | 0.882 | 0.878 | `integrator` |
-| Top-plate attenuation alpha | | 0.962 | 0.963 | 0.960 | `dac` |
-| Sampler on-resistance, 0 to 1 V | ≤ 500 Ω | 172 | 300 | 145 | `sampler` |
+@@OWN@@
 
-† These rows come from our design runs of the `comparator` bench on the schematic after the comparator got a separate
-tail for each pair (`doc/notes/comparator-common-mode.md`), not from the sign-off run. The converter rows above were made
-with the first cut's comparator.
+With k from the `comparator` bench, G from `ra_gain` on the extracted core and a from the `integrator` bench of the same run,
+c = k G (1 - a) is @@C@@ at typ, slow and fast, inside the 0.6 to 1.6 that the loop needs. alpha does not enter, because
+G is measured from the top plates.
 
-From the block figures, c = alpha k G (1 − a), with a the share ratio (0.889), is 1.06 at typ, 1.02 at slow and 1.00 at fast,
-inside the 0.6 to 1.6 that the loop needs. k now moves by less than 4 % over the input common-mode range and the
-integrator's ±10 mV.
+@@CPU@@
 
-The whole converter costs 50.6 s of CPU per conversion at typ (66.7 s at slow, 49.7 s at fast) with ngspice's default relative
-tolerance, as measured by the `converter` bench in the same run, where up to 16 simulations shared 8 cores. `.ci/run` took 51
-minutes of wall time. For its first 30 minutes a second, abandoned run was still simulating on the same machine, so this is
-longer than a run on its own, and it is still above the 30 minutes that CI aims at.
+The crossings of the specification's ranges are recorded in `doc/notes/crossings.md`. There the residue amplifier's gain
+leaves 13 to 24 at 105 C with a 1.08 V supply and at fast transistors, 1.32 V and -40 C, and the bias settles in 573 ns at
+slow transistors, 1.08 V and 105 C. These cases stand in `signoff/pending`.
+
+![Layout of ra_core](doc/ra_core_layout.png)
+
+The layout of `ra_core` (108.0 um x 271.6 um) is drawn from build/gds/ra_core.gds by `klayout -zz -r layout/plot.py`, with
+KLAYOUT_PATH set as in `make layout`; `doc/ra_core.md` describes its matching.
 
 ## Blocks
 
