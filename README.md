@@ -29,7 +29,15 @@ which is not built yet. `signoff run signoff/ra_core.toml` ends in SIGNOFF PASS 
 
 | Row (specification) | Limit | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
-@@SPEC@@
+| Whole ADC on transistors, worst code against the sampled input | ≤ 4 LSB | stopped (pending) | 1.49 | 0.88 | `converter` |
+| Mean of 16 codes against ideal at -0.9, 0, +0.9 FS (worst level) | ≤ 0.4 %FS | 0.0195 (0 FS stopped, pending) | 0.0195 | 0.0049 (-0.9 and 0 FS) | `adc_static` |
+| RA gain just before a bias refresh (extracted) | 13 to 24 | 17.10 | 16.19 | 16.63 | `ra_gain` |
+| RA gain, 30 mismatch samples at slow, least to greatest (extracted) | 13 to 24 | | 15.21 to 18.32 | | `ra_gain` |
+| RA and bias energy per conversion (extracted; fast shown, binds at typ) | ≤ 1.5 pJ at typ | 1.45 | | 2.16 | `ra_gain` |
+| RA and bias current with clocks halted, worst of six stop points (extracted) | ≤ 100 nA at fast | | | 46.2 | `ra_halt` |
+| Bias settling to 0.1 % from zero (extracted) | ≤ 500 ns | 366 | 507 (pending) | 341 | `bias_start` |
+| Whole-ADC power | ≤ 40 µW at typ | not measured: the logic's routed power is not built | | | |
+| SNDR on the model, and model against transistors | ≥ 70 dB, ≤ 15 % | not measured: the model is not built | | | |
 
 The whole-converter rows are not met: with the comparator on separate tails the typ records stop with ngspice's 'timestep
 too small' at a rising edge of the comparator clock (`doc/notes/converter-timestep.md`), so they are listed in
@@ -40,13 +48,31 @@ core, first-cut comparator), drawn by `benches/plot_codes.py`.
 
 | Own figure | Target | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
-@@OWN@@
+| Analog and reference power of the whole converter (logic excluded) | | stopped | 7.10 µW | 12.39 µW | `converter` |
+| V_CMT at the first valid code against 0.6 vref | ≤ 5 mV | stopped | 2.58 | 2.19 | `converter` |
+| Integrator common mode against V_CMT, sine record | ≤ 10 mV | stopped | 0.23 | 0.57 | `converter` |
+| Comparator decision for 1 mV | ≤ 15 ns | 4.7 | 6.9 | 3.8 | `comparator` |
+| Comparator input noise, estimate from .noise | ≤ 300 µV | 205 | 154 | 262 | `comparator` |
+| k = gm_aux/gm_main with both inputs at V_CMT | 0.397 to 0.661 | 0.529 | 0.519 | 0.535 | `comparator` |
+| Largest change of k, main pair at V_CMT ± 50 mV or integrator at V_CMT ± 10 mV | ≤ 25 % | 3.2 % | 3.8 % | 3.4 % | `comparator` |
+| k over 10 mismatch samples at slow, least to greatest | 0.397 to 0.661 | | 0.502 to 0.535 | | `comparator` |
+| Comparator power at 1 MS/s, static bias included | about 4 µW at typ | 5.13 µW | 3.80 µW | 7.48 µW | `comparator` |
+| Comparator tail margin above saturation, main pair at V_CMT − 50 mV | ≥ 100 mV at slow | 168 | 116 | 223 | `comparator` |
+| RA gain with the top plates at V_CMT − 50 mV and + 50 mV (extracted) | 13 to 24 | 18.15, 16.10 | see report | see report | `ra_gain` |
+| Integrator pole a, restore loss included (share ratio 0.89) | about 0.89 | 0.879 | 0.882 | 0.879 | `integrator` |
+| Top-plate attenuation alpha, comparator and RA gates as load | | 0.904 | 0.911 | 0.897 | `dac` |
+| Drift before the MSB step, 0.45 V common mode, 0.9 FS, 1.08 V | ≤ 0.1 LSB at fast | | | 0.006 | `dac` |
+| Sampler on-resistance, 0 to 1 V | ≤ 500 Ω | 172 | 299 | 145 | `sampler` |
 
 With k from the `comparator` bench, G from `ra_gain` on the extracted core and a from the `integrator` bench of the same run,
-c = k G (1 - a) is @@C@@ at typ, slow and fast, inside the 0.6 to 1.6 that the loop needs. alpha does not enter, because
+c = k G (1 - a) is 1.10, 0.99 and 1.07 at typ, slow and fast, inside the 0.6 to 1.6 that the loop needs. alpha does not enter, because
 G is measured from the top plates.
 
-@@CPU@@
+The whole converter at 0.5 V common mode took 91.0 s of CPU per conversion at slow and 69.1 s at fast in this run, where up
+to 8 simulations shared 8 cores; the typ record stopped. `ra_gain` took about 75 to 95 s a run. `.ci/run` prints the time
+of every bench run, their total and the CPU of all its processes; the figures of `ra_restart` and the totals are in that
+output (`build/signoff/adc/report.json` keeps the figures). `doc/notes/converter-cpu-time.md` records what we tried for the
+CPU time.
 
 The crossings of the specification's ranges are recorded in `doc/notes/crossings.md`. There the residue amplifier's gain
 leaves 13 to 24 at 105 C with a 1.08 V supply and at fast transistors, 1.32 V and -40 C, and the bias settles in 573 ns at
