@@ -58,7 +58,10 @@ core, first-cut comparator), drawn by `benches/plot_codes.py`.
 | k over 10 mismatch samples at slow, least to greatest | 0.397 to 0.661 | | 0.502 to 0.535 | | `comparator` |
 | Comparator power at 1 MS/s, static bias included | about 4 µW at typ | 5.13 µW | 3.80 µW | 7.48 µW | `comparator` |
 | Comparator tail margin above saturation, main pair at V_CMT − 50 mV | ≥ 100 mV at slow | 168 | 116 | 223 | `comparator` |
-| RA gain with the top plates at V_CMT − 50 mV and + 50 mV (extracted) | 13 to 24 | 18.15, 16.10 | see report | see report | `ra_gain` |
+| RA gain with the top plates at V_CMT − 50 mV and + 50 mV (extracted) | 13 to 24 | 18.15, 16.10 | 16.24, 16.05 | 17.77, 15.46 | `ra_gain` |
+| RA gain after a clock-loss restart, both halts (extracted) | 13 to 24 | 17.21 | 16.26 | 16.69 | `ra_restart` |
+| Gain after a restart against the undisturbed run, worst | ≤ 1 % | 0.001 % | 0.067 % | 0.010 % | `ra_restart` |
+| Codes marked valid before the third conversion after a restart | 0 | 0 | 0 | 0 | `ra_restart` |
 | Integrator pole a, restore loss included (share ratio 0.89) | about 0.89 | 0.879 | 0.882 | 0.879 | `integrator` |
 | Top-plate attenuation alpha, comparator and RA gates as load | | 0.904 | 0.911 | 0.897 | `dac` |
 | Drift before the MSB step, 0.45 V common mode, 0.9 FS, 1.08 V | ≤ 0.1 LSB at fast | | | 0.006 | `dac` |
@@ -70,8 +73,7 @@ G is measured from the top plates.
 
 The whole converter at 0.5 V common mode took 91.0 s of CPU per conversion at slow and 69.1 s at fast in this run, where up
 to 8 simulations shared 8 cores; the typ record stopped. `ra_gain` took about 75 to 95 s a run. `.ci/run` prints the time
-of every bench run, their total and the CPU of all its processes; the figures of `ra_restart` and the totals are in that
-output (`build/signoff/adc/report.json` keeps the figures). `doc/notes/converter-cpu-time.md` records what we tried for the
+of every bench run, their total and the CPU of all its processes. `doc/notes/converter-cpu-time.md` records what we tried for the
 CPU time.
 
 The crossings of the specification's ranges are recorded in `doc/notes/crossings.md`. There the residue amplifier's gain
