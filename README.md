@@ -72,8 +72,8 @@ c = k G (1 - a) is 1.10, 0.99 and 1.07 at typ, slow and fast, inside the 0.6 to 
 G is measured from the top plates.
 
 The whole converter at 0.5 V common mode took 91.0 s of CPU per conversion at slow and 69.1 s at fast in this run, where up
-to 8 simulations shared 8 cores; the typ record stopped. `ra_gain` took about 75 to 95 s a run. `.ci/run` prints the time
-of every bench run, their total and the CPU of all its processes. `doc/notes/converter-cpu-time.md` records what we tried for the
+to 8 simulations shared 8 cores; the typ record stopped. `ra_gain` took about 75 to 95 s a run. In this run the 156 bench runs
+took 24,560 s in all and `.ci/run` 3,537 s of wall time, above the 14,000 s and 45 minutes that we aim at. `doc/notes/converter-cpu-time.md` records what we tried for the
 CPU time.
 
 The crossings of the specification's ranges are recorded in `doc/notes/crossings.md`. There the residue amplifier's gain
