@@ -17,8 +17,14 @@ vlevel level 0 {level}
 * The default relative tolerance holds the whole converter to about 45 s of CPU per conversion at typ.
 * A 0.1 fC charge tolerance was faster, but stopped the slow corner with 'timestep too small'.
 .option reltol=1e-3
-.tran 1n 18.0725u
+* The largest step is the logic's 250 ps output delay. Longer steps strode across the comparator's
+* regeneration and stopped ngspice there with 'timestep too small', and they make d_cosim cut
+* finished steps short.
+.tran 1n 18.0725u 0 250p
 .control
+* ngspice cuts trtol from 7 to 1 once XSPICE devices are present, which doubles the time points.
+* The analog default is kept, and the largest step is held to 250 ps instead.
+set xtrtol=7
 save v(sample_top) v(code_valid) v(level) v(vinp) v(vinn) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 run
 linearize v(sample_top) v(code_valid) v(level) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)

@@ -55,8 +55,14 @@ esample_top sample_top 0 xadc.sample_top 0 1
 evintp vintp 0 xadc.xcore.vintp 0 1
 evintn vintn 0 xadc.xcore.vintn 0 1
 evcmt vcmt 0 xadc.xcore.vcmt 0 1
-.tran {STEP} {record_end()}
+* The largest step is the logic's 250 ps output delay. Longer steps strode across the comparator's
+* regeneration and stopped ngspice there with 'timestep too small', and they make d_cosim cut
+* finished steps short.
+.tran {STEP} {record_end()} 0 250p
 .control
+* ngspice cuts trtol from 7 to 1 once XSPICE devices are present, which doubles the time points.
+* The analog default is kept, and the largest step is held to 250 ps instead.
+set xtrtol=7
 save {saves} i(vdd) i(vref)
 run
 meas tran charge_vdd integ i(vdd) from={start} to={end}
