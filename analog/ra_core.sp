@@ -144,14 +144,16 @@ Xcoff stc en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 Xkick nb stc vdd vdd sg13_lv_pmos w=1u l=0.5u    ; several uA into nb
 
 * fast charge of C_B: a follower lifts vbp until it nears V_B
-Xvs stv vbp vss vss sg13_lv_nmos w=3u l=4u    ; a quarter of the V_B diode
-Xvw stv en_b vdd vdd sg13_lv_pmos w=0.15u l=14u    ; about 0.4 uA: the follower lets go near 90 % of V_B
+* The pull-up is a quarter of the core current and the sense four diode units, so the follower lets go
+* where the sense carries 1.6 times the pull-up, about 0.5 nUT below V_B at every corner.
+Xvs stv vbp vss vss sg13_lv_nmos w=2.4u l=4u ng=4    ; four 0.6 um fingers, the V_B diode unit
+Xvw stv pg vdd vdd sg13_lv_pmos w=0.7u l=5.6u    ; mirror copy at a quarter, about 0.4 uA at typ
 Xvoff stv en_b vss vss sg13_lv_nmos w=0.3u l=0.13u
 Xfast vdd stv vbp vss sg13_lv_nmos w=1u l=0.13u    ; tens of uA into C_B
 
 * hold switch
-Xhn vbp hold vb vss sg13_lv_nmos w=0.5u l=0.13u    ; minimum length: under 1 nA off at fast
-Xhp vbp hold_b vb vdd sg13_lv_pmos w=0.5u l=0.13u    ; cancels part of the channel charge at opening
+Xhn vbp hold vb vss sg13_lv_nmos w=1u l=0.13u    ; about 6 kOhm at slow against 21 kOhm of diode 1/gm; minimum length for leakage
+Xhp vbp hold_b vb vdd sg13_lv_pmos w=1u l=0.13u    ; as wide as Xhn, so its overlap charge cancels at opening
 Xcb vb vss cap_cmim w=36.5u l=36.5u    ; 2.0 pF
 .ends ra_bias
 

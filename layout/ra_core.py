@@ -19,9 +19,10 @@ GAP = 0.4           # between the active areas of neighbouring devices
 TAP_GAP = 1.0
 PITCH = 0.41        # Metal3 tracks, 0.2 wide
 ROW_MARGIN = 0.5
-# Nets that keep wider spaces to their neighbours: the amplifier and V_B for their coupling, and the
-# clock-loss nets that switch on every clock for their energy.
-SPACED = {"outp", "outn", "resp", "resn", "src", "inp", "inn", "vb", "vbp",
+# Nets that keep wider spaces to their neighbours: the amplifier and V_B for their coupling, the
+# mirror gate, which the follower gate and start-up sense would drag as they swing across the supply,
+# and the clock-loss nets that switch on every clock for their energy.
+SPACED = {"outp", "outn", "resp", "resn", "src", "inp", "inn", "vb", "vbp", "pg", "stv", "stc",
           "clk", "loss.c1", "loss.c2", "loss.hs", "loss.ls"}
 
 
@@ -153,13 +154,13 @@ def rows():
          pmos("cs", 1.4, 2.8, "vdd", "pg", "stc"), pmos("mp2", 1.4, 2.8, "vdd", "pg", "pg"),
          pmos("mp3b", 1.4, 2.8, "vdd", "pg", "vbp"), mirror_dummy, tap(),
          pmos("off", 0.3, 0.13, "vdd", "bias_on", "pg"), pmos("coff", 0.3, 0.13, "vdd", "bias_on", "stc"),
-         pmos("kick", 1, 0.5, "vdd", "stc", "nb"), pmos("hp", 0.5, 0.13, "vbp", "hold_on_b", "vb"),
-         tap(), pmos("vw", 0.15, 14, "vdd", "bias_on_b", "stv"), tap()],
+         pmos("kick", 1, 0.5, "vdd", "stc", "nb"), pmos("hp", 1, 0.13, "vbp", "hold_on_b", "vb"),
+         tap(), pmos("vw", 0.7, 5.6, "vdd", "pg", "stv"), tap()],
         # bias resistor and switches
         [tap(), ("rppd", "res", ["ns", "vss"]),
          nmos("mn2en", 1, 0.13, "n2", "bias_on", "pg"), nmos("voff", 0.3, 0.13, "vss", "bias_on_b", "stv"),
-         nmos("fast", 1, 0.13, "vbp", "stv", "vdd"), nmos("hn", 0.5, 0.13, "vbp", "hold_on", "vb"),
-         nmos("vs", 3, 4, "vss", "vbp", "stv"), tap(),
+         nmos("fast", 1, 0.13, "vbp", "stv", "vdd"), nmos("hn", 1, 0.13, "vbp", "hold_on", "vb"),
+         nmos("vs", 2.4, 4, "vss", "vbp", "stv", ng=4), tap(),
          nmos("cw", 0.15, 30, "vss", "bias_on", "stc"), tap()],
         # constant-gm pair, 1:8 common centroid
         [tap(), core_dummy] + mn2[:4] + [nmos("mn1", 16, 1, "vss", "nb", "nb")] + mn2[4:] + [core_dummy, tap()],

@@ -82,7 +82,7 @@ slow transistors, 1.08 V and 105 C. These cases stand in `signoff/pending`.
 
 ![Layout of ra_core](doc/ra_core_layout.png)
 
-The layout of `ra_core` (108.0 um x 271.6 um) is drawn from build/gds/ra_core.gds by `klayout -zz -r layout/plot.py`, with
+The layout of `ra_core` (108.5 um x 278.5 um) is drawn from build/gds/ra_core.gds by `klayout -zz -r layout/plot.py`, with
 KLAYOUT_PATH set as in `make layout`; `doc/ra_core.md` describes its matching.
 
 ## Blocks
