@@ -26,13 +26,17 @@ doc/notes/ra_core-slow-switches.md).
 
 A beta multiplier with K = 8 and a 44 kOhm rppd resistor sets about 1.6 uA at typ, with the diode near the current density of the
 input pair, so gm follows 1/R and the gain follows T/(R C). A PMOS mirror feeds twice that current into a 12 um x 4 um diode (20
-units of 0.6 um) whose gate voltage is V_B. A transmission gate, closed while `bias_hold` is high, samples V_B onto C_B (cap_cmim,
-2.0 pF), which drives the tail. `bias_hold` opens half a clock before `bias_en` stops the bias, so the hold step stays below
-0.11 mV.
+units of 0.6 um) whose gate voltage is V_B. A transmission gate of two 1 um devices, closed while `bias_hold` is high, samples V_B
+onto C_B (cap_cmim, 2.0 pF), which drives the tail. `bias_hold` opens half a clock before `bias_en` stops the bias, and the matched
+PMOS cancels the NMOS overlap charge, so the hold step stays within 0.25 mV on the extracted layout.
 
 The core start-up injects current into the diode node while a copy of the mirror carries less than about 0.6 uA. A source follower
-charges C_B directly until V_B reaches about 90 % of its final value and then lets go, so an empty C_B settles in about 300 ns. When
-disabled, the mirror gate is pulled to vdd and a series switch blocks the leakage of the long K-times device.
+then lifts vbp and, through the hold switch, C_B. Its gate is pulled up by a quarter-size copy of the mirror (0.7 um x 5.6 um) and
+pulled down by a sense device of four diode units on vbp, so it lets go where the sense carries 1.6 times the pull-up. That point
+sits about half of nUT below the final V_B at every corner, because both currents follow the core. The diode finishes the last
+few percent with a time constant of C_B (1/gm + R), about 50 ns at slow, and an empty C_B settles in 193 to 322 ns on the extracted
+layout (doc/notes/ra_core-bias-start-extracted.md). When disabled, the mirror gate is pulled to vdd and a series switch blocks
+the leakage of the long K-times device.
 
 ## Clock-loss detector
 
@@ -144,10 +148,11 @@ depends on the top-plate capacitance (about 1 pF per side here) and the converte
 rows, NMOS and PMOS apart, with substrate and well ties at the row ends and wherever a device would lie more than 20 um from one.
 Sources and drains leave a row downwards and gates upwards, on Metal2, to Metal3 tracks in the channel next to the row. A net that
 reaches more than one channel gets a vertical Metal4 trunk near its devices. The amplifier outputs, the C_RES plates, the tail
-source, the inputs, V_B and the clock-loss nets that switch on every clock keep wider spaces to their neighbours, and other trunks
-stay 6 um from theirs. Every port is labelled on its Metal4 trunk in the top cell.
+source, the inputs, V_B, the mirror gate, the follower gate, the start-up sense and the clock-loss nets that switch on every clock
+keep wider spaces to their neighbours, and other trunks stay 6 um from theirs. Every port is labelled on its Metal4 trunk in
+the top cell.
 
-The cell is 108.0 um x 271.6 um. From the bottom the rows are the bias PMOS, the bias resistor and switches, the constant-gm pair,
+The cell is 108.5 um x 278.5 um. From the bottom the rows are the bias PMOS, the bias resistor and switches, the constant-gm pair,
 C_B, the tail and V_B diode array, the input pair, the switches with C_RES, the loads, the trip latch and control gating, the
 clock-loss detector, and the two 80 um timer devices with their capacitors. The logic sits next to the amplifier because its switch
 nets toggle in every conversion.
@@ -169,28 +174,28 @@ Every dummy has gate, source and drain on vss (NMOS) or vdd (PMOS). The diode-co
 The picture is drawn from build/gds/ra_core.gds by `klayout -zz -r layout/plot.py`, with KLAYOUT_PATH set as in `make layout`.
 
 The figures below come from one run of `signoff run signoff/ra_core.toml` on the extracted layout (capacitance only), with the
-schematic of the integrator as the load. DRC found no error, LVS matched 160 devices and 14 ports, and the extraction holds 831 fF
-of wiring capacitance.
+schematic of the integrator as the load. DRC found no error, LVS matched uniquely (120 devices and 58 nets once netgen had
+merged the parallel units), and the extraction holds 821 fF of wiring capacitance.
 
 | Figure (`ra_gain`, extracted) | typ | slow | fast | Row |
 |---|---|---|---|---|
-| Gain just before a refresh (`ra_gain.gain`) | 17.16 | 16.20 | 16.67 | 13 to 24 |
-| Energy per conversion, pJ (`ra_gain.energy_pj`) | 1.46 | 0.99 | 2.18 | at most 1.5 at typ |
-| Swing memory, mV (`ra_gain.swing_diff_mv`) | 0.023 | 0.0016 | 0.57 | at most 3.5 |
-| V_B step at hold opening, mV (`ra_gain.vb_step_mv`) | -0.070 | -0.036 | -0.126 | below 0.3 |
-| Refresh conversion against the next, % (`ra_gain.refresh_gain_pct`) | 0.24 | 0.77 | -0.001 | within 1 |
+| Gain just before a refresh (`ra_gain.gain`) | 17.09 | 16.19 | 16.58 | 13 to 24 |
+| Energy per conversion, pJ (`ra_gain.energy_pj`) | 1.46 | 0.98 | 2.18 | at most 1.5 at typ |
+| Swing memory, mV (`ra_gain.swing_diff_mv`) | 0.022 | 0.0007 | 0.57 | at most 3.5 |
+| V_B step at hold opening, mV (`ra_gain.vb_step_mv`) | -0.131 | -0.072 | -0.231 | below 0.3 |
+| Refresh conversion against the next, % (`ra_gain.refresh_gain_pct`) | 0.23 | 0.75 | 0.008 | within 1 |
 
-At typ the gain is 1.33 lower
+In the first run of the drawn core the gain at typ was 1.33 lower
 than on the schematic with its estimated wire loads (18.49 in the same bench, with the same unit devices), whose estimate put 2 fF
 on each amplifier output where the layout has 13 fF (doc/notes/ra_core-layout-output-wiring.md). The energy at typ stays just below
 1.5 pJ only because the logic sits beside the amplifier and the nets that switch on every clock are kept short
-(doc/notes/ra_core-layout-energy.md). At slow the refresh conversion sits 0.77 % apart from the next, partly from coupling to the
+(doc/notes/ra_core-layout-energy.md). At slow the refresh conversion sits 0.75 % apart from the next, partly from coupling to the
 V_B diode node, which decays once the bias is off (doc/notes/ra_core-layout-vb-coupling.md).
 
 ## Not yet done
 
 - The .noise estimate of the amplifier has not been run.
-- On the extracted layout the refresh conversion differs from the next by 0.77 % at slow (0.0025 % on the schematic), and only
+- On the extracted layout the refresh conversion differs from the next by 0.75 % at slow (0.0025 % on the schematic), and only
   part of that is traced.
 - `ra_restart` feeds the top plates from a residue source in place of the DAC. The whole converter has been run through a restart
   only in a shortened copy of the `converter` deck at typ.
