@@ -192,6 +192,21 @@ on each amplifier output where the layout has 13 fF (doc/notes/ra_core-layout-ou
 (doc/notes/ra_core-layout-energy.md). At slow the refresh conversion sits 0.75 % apart from the next, partly from coupling to the
 V_B diode node, which decays once the bias is off (doc/notes/ra_core-layout-vb-coupling.md).
 
+After the follower and hold switch change we ran the other benches of `signoff/adc.toml` that touch the core, one `signoff sim`
+each on the extracted layout (commit 96efed9).
+
+| Figure (extracted) | typ | slow | fast | Row |
+|---|---|---|---|---|
+| Bias settling to 0.1 % from zero, ns (`bias_start.settle_ns`) | 322 | 314 | 193 | at most 500 |
+| Gain, top plates at V_CMT - 50 mV and + 50 mV (`ra_gain`, `top_offset`) | 18.15, 16.09 | 16.25, 16.05 | 17.69, 15.48 | 13 to 24 |
+| Gain, 3 mismatch samples at slow (`--samples 3`) | | 15.12, 16.35, 17.27 | | 13 to 24 |
+| Halted current, worst of six stop points, nA (`ra_halt.idle_na`) | | | 46.3 | at most 100 at fast |
+| Gain after a restart, least and greatest (`ra_restart`) | 17.20, 17.20 | 16.26, 16.26 | 16.69, 16.69 | 13 to 24 |
+| Gain after a restart against the undisturbed run, worst, % | 0.003 | 0.020 | 0.009 | at most 1 |
+| Codes marked valid before the third conversion after a restart | 0 | 0 | 0 | 0 |
+
+At ss, 1.08 V and 105 C the bias settles in 471 ns (the slow `bias_start` deck with `.temp 105`).
+
 ## Not yet done
 
 - The .noise estimate of the amplifier has not been run.
