@@ -23,12 +23,18 @@ therefore that of the drawn sizes, and no variant was drawn. The gains below com
 | D | 1 / 0.5 | 0.5 / 0.5 | 0.6 / 0.5 | 12.50 | | 27.30 | |
 | E | 4 / 0.5 | 0.25 / 1 | 0.33 / 1 | 6.68 | | 26.90 | |
 | G | 4 / 0.5 | 0.5 / 1 | 0.55 / 1 | 10.04 | | 21.79 | |
+| H | 4 / 0.5 | 0.5 / 0.5 | 0.4 / 0.5 | 7.03 | | 12.44 | |
+| I | 4 / 0.5 | 0.5 / 0.5 | 0.5 / 0.5 | 9.61 | | 18.86 | |
 
 Sizes are W / L in um. Wider or shorter loads lift the gain at hot, low supply from 3.2 to 10 to 15, and a wider header adds
 a little. In every variant with wider loads, however, the gain at ff, 1.32 V, -40 C is 2.2 to 2.5 times the gain at ss,
 1.08 V, 105 C, while 13 to 24 allows 1.85. Variant B also left 6.3 mV of swing memory at ff, 1.08 V, 105 C. Lowering the
-cross pair's ratio from 1.32 to 1.2 (B to C) lowered the gain at both crossings alike, by 13 and 16 %.
+cross pair's ratio from 1.32 to 1.2 (B to C) lowered the gain at both crossings alike, by 13 and 16 %. Only well below 1 does
+the spread close: with the cross pair at 0.8 times the diodes (H) the cold case is 1.77 times the hot one, but both gains sit
+near half of what the row needs.
 
 ## Status
 Not mended. Load and header sizes alone can't hold 13 to 24 at both crossings, so the amplifier is unchanged and the rows stay
-in `signoff/pending`.
+in `signoff/pending`. A mend along the lines of H would also need about twice the gain at every corner, which means more gm
+for the same output capacitance. More tail current is ruled out by the energy row at typ (1.46 pJ against 1.5 pJ), and a
+smaller C_RES changes the integrator's share ratio, so either is a change of the loop and not of the amplifier alone.
