@@ -152,7 +152,7 @@ Xvoff stv en_b vss vss sg13_lv_nmos w=0.3u l=0.13u
 Xfast vdd stv vbp vss sg13_lv_nmos w=1u l=0.13u    ; tens of uA into C_B
 
 * hold switch
-Xhn vbp hold vb vss sg13_lv_nmos w=1u l=0.13u    ; about 6 kOhm at slow against 21 kOhm of diode 1/gm; minimum length for leakage
+Xhn vbp hold vb vss sg13_lv_nmos w=1u l=0.13u    ; about 6 kOhm at slow, against a diode 1/gm of 21 kOhm
 Xhp vbp hold_b vb vdd sg13_lv_pmos w=1u l=0.13u    ; as wide as Xhn, so its overlap charge cancels at opening
 Xcb vb vss cap_cmim w=36.5u l=36.5u    ; 2.0 pF
 .ends ra_bias
