@@ -42,8 +42,12 @@ The residue amplifier does not. At 105 C with a 1.08 V supply its gain falls to 
 and the input pair's common source at 0.30 V, so the input pair has under 0.1 V across it and works in triode. The
 diode-connected PMOS loads (0.25 um x 1 um) need about 0.7 V of source-gate voltage, which leaves too little of a 1.08 V
 supply once the threshold's temperature shift and the header's drop are taken. At fast and cold the same loads give more
-dc gain than the 0.58 time constants allow for. The bias also settles in 573 ns at `slow_hot`, against 500 ns. These
-cases are not mended yet and stand in `signoff/pending`: a mend changes the amplifier's loads, and with them the drawn core.
+dc gain than the 0.58 time constants allow for. The bias also settles in 573 ns at `slow_hot`, against 500 ns. The gain
+cases are not mended and stand in `signoff/pending`. `ra_core-load-headroom.md` records the load and header sizes tried.
+
+After the bias change of commit 96efed9 (`ra_core-bias-start-extracted.md`) the bias settled in 471 ns at `slow_hot`, in a copy
+of the slow `bias_start` deck with only the temperature set to 105 C (extracted layout). The other crossings of `bias_start`
+were not run again.
 
 ## Whole converter at 0.45 and 0.55 V input common mode
 
@@ -64,7 +68,7 @@ At 0.55 V the loop no longer grows: the first cut's integrator rose to ±41 mV i
 6.3 mV at every corner. Sixteen codes of a slow sine give a noisy lag-1 correlation, so these figures show no growth but do
 not by themselves show how much shaping is left; the model will carry that.
 
-At 0.45 V, typ and slow, ngspice stopped with 'timestep too small' at 10.5 us (typ), in the eleventh conversion. We have not
-found the cause. V_CMT at the first valid code is 5.1 mV (typ) and 6.6 mV (fast) off at 0.55 V, against 5 mV at the nominal
+At 0.45 V, typ and slow, ngspice stopped with 'timestep too small' at 10.5 us (typ), in the eleventh conversion. These
+runs came before the whole-converter decks held their largest step to 250 ps (`converter-timestep.md`). V_CMT at the first valid code is 5.1 mV (typ) and 6.6 mV (fast) off at 0.55 V, against 5 mV at the nominal
 common mode: the top plates sit about 48 mV below V_CMT during the first conversions and pull it down when they return.
 These three cases stand in `signoff/pending`.
