@@ -31,7 +31,7 @@ signoff: all
 # so the plot step decides: it fails when the simulation left no codes.
 converter: rtl
 	-signoff sim signoff/adc.toml converter --corner typ
-	python3 benches/plot_codes.py build/signoff/adc.sim.converter/spec/converter/typ doc/converter_typ.png "Whole converter on transistors (ra_core extracted), typ, 16 valid codes"
+	python3 benches/plot_codes.py build/signoff/adc.sim.converter/spec/converter/typ doc/converter_typ.png "Whole converter, typ, ra_core extracted"
 
 # CROSSINGS
 # Outside CI: each block's shortest bench at the crossings of the specification's ranges, the

@@ -20,7 +20,7 @@ second input pair in the next conversion. This gives NTF(z) = (1 − a·z⁻¹)/
 
 ## Results
 
-The figures below come from one sign-off run: `.ci/run` on a clean clone of commit cc65cd4 with an empty HOME, which ran
+The figures below come from one sign-off run: `.ci/run` on a clean clone of commit e19aa43 with an empty HOME, which ran
 `signoff run` on `signoff/adc.toml` and `signoff/ra_core.toml`. In both, `ra_core` is simulated from its extracted layout
 (capacitance only), with every other block from its schematic with estimated wire loads. The corners are typ (tt, 1.2 V,
 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 105 C, bcs passives). Nothing here comes from the model,
@@ -29,28 +29,27 @@ which is not built yet. `signoff run signoff/ra_core.toml` ends in SIGNOFF PASS 
 
 | Row (specification) | Limit | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Whole ADC on transistors, worst code against the sampled input | ≤ 4 LSB | stopped (pending) | 1.49 | 0.88 | `converter` |
-| Mean of 16 codes against ideal at -0.9, 0, +0.9 FS (worst level) | ≤ 0.4 %FS | 0.0195 (0 FS stopped, pending) | 0.0195 | 0.0049 (-0.9 and 0 FS) | `adc_static` |
-| RA gain just before a bias refresh (extracted) | 13 to 24 | 17.10 | 16.19 | 16.63 | `ra_gain` |
-| RA gain, 30 mismatch samples at slow, least to greatest (extracted) | 13 to 24 | | 15.21 to 18.32 | | `ra_gain` |
-| RA and bias energy per conversion (extracted; fast shown, binds at typ) | ≤ 1.5 pJ at typ | 1.45 | | 2.16 | `ra_gain` |
-| RA and bias current with clocks halted, worst of six stop points (extracted) | ≤ 100 nA at fast | | | 46.2 | `ra_halt` |
-| Bias settling to 0.1 % from zero (extracted) | ≤ 500 ns | 366 | 507 (pending) | 341 | `bias_start` |
+| Whole ADC on transistors, worst code against the sampled input | ≤ 4 LSB | 0.96 | 1.49 | 0.88 | `converter` |
+| Mean of 16 codes against ideal at -0.9, 0, +0.9 FS (worst level) | ≤ 0.4 %FS | 0.0195 | 0.0195 | 0.0171 | `adc_static` |
+| RA gain just before a bias refresh (extracted) | 13 to 24 | 17.09 | 16.19 | 16.58 | `ra_gain` |
+| RA gain, 30 mismatch samples at slow, least to greatest (extracted) | 13 to 24 | | 15.12 to 17.36 | | `ra_gain` |
+| RA and bias energy per conversion (extracted; fast shown, binds at typ) | ≤ 1.5 pJ at typ | 1.46 | | 2.18 | `ra_gain` |
+| RA and bias current with clocks halted, worst of six stop points (extracted) | ≤ 100 nA at fast | | | 46.3 | `ra_halt` |
+| Bias settling to 0.1 % from zero (extracted) | ≤ 500 ns | 322 | 314 | 193 | `bias_start` |
 | Whole-ADC power | ≤ 40 µW at typ | not measured: the logic's routed power is not built | | | |
 | SNDR on the model, and model against transistors | ≥ 70 dB, ≤ 15 % | not measured: the model is not built | | | |
 
-The whole-converter rows are not met: with the comparator on separate tails the typ records stop with ngspice's 'timestep
-too small' at a rising edge of the comparator clock (`doc/notes/converter-timestep.md`), so they are listed in
-`signoff/pending`. The code plot below is still the first cut's record at typ, from the previous sign-off run (schematic
-core, first-cut comparator), drawn by `benches/plot_codes.py`.
+The whole-converter records run through at every corner since their decks hold ngspice's largest step to 250 ps
+(`doc/notes/converter-timestep.md`). The code plot below is the typ `converter` record of the same run, drawn by
+`benches/plot_codes.py`.
 
 ![Code against input at typ](doc/converter_typ.png)
 
 | Own figure | Target | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Analog and reference power of the whole converter (logic excluded) | | stopped | 7.10 µW | 12.39 µW | `converter` |
-| V_CMT at the first valid code against 0.6 vref | ≤ 5 mV | stopped | 2.58 | 2.19 | `converter` |
-| Integrator common mode against V_CMT, sine record | ≤ 10 mV | stopped | 0.23 | 0.57 | `converter` |
+| Analog and reference power of the whole converter (logic excluded) | | 9.01 µW | 7.11 µW | 12.38 µW | `converter` |
+| V_CMT at the first valid code against 0.6 vref | ≤ 5 mV | 0.26 | 2.33 | 2.95 | `converter` |
+| Integrator common mode against V_CMT, sine record | ≤ 10 mV | 0.71 | 0.44 | 1.18 | `converter` |
 | Comparator decision for 1 mV | ≤ 15 ns | 4.7 | 6.9 | 3.8 | `comparator` |
 | Comparator input noise, estimate from .noise | ≤ 300 µV | 205 | 154 | 262 | `comparator` |
 | k = gm_aux/gm_main with both inputs at V_CMT | 0.397 to 0.661 | 0.529 | 0.519 | 0.535 | `comparator` |
@@ -58,9 +57,9 @@ core, first-cut comparator), drawn by `benches/plot_codes.py`.
 | k over 10 mismatch samples at slow, least to greatest | 0.397 to 0.661 | | 0.502 to 0.535 | | `comparator` |
 | Comparator power at 1 MS/s, static bias included | about 4 µW at typ | 5.13 µW | 3.80 µW | 7.48 µW | `comparator` |
 | Comparator tail margin above saturation, main pair at V_CMT − 50 mV | ≥ 100 mV at slow | 168 | 116 | 223 | `comparator` |
-| RA gain with the top plates at V_CMT − 50 mV and + 50 mV (extracted) | 13 to 24 | 18.15, 16.10 | 16.24, 16.05 | 17.77, 15.46 | `ra_gain` |
-| RA gain after a clock-loss restart, both halts (extracted) | 13 to 24 | 17.21 | 16.26 | 16.69 | `ra_restart` |
-| Gain after a restart against the undisturbed run, worst | ≤ 1 % | 0.001 % | 0.067 % | 0.010 % | `ra_restart` |
+| RA gain with the top plates at V_CMT − 50 mV and + 50 mV (extracted) | 13 to 24 | 18.15, 16.09 | 16.25, 16.05 | 17.69, 15.48 | `ra_gain` |
+| RA gain after a clock-loss restart, both halts (extracted) | 13 to 24 | 17.18 | 16.26 | 16.69 | `ra_restart` |
+| Gain after a restart against the undisturbed run, worst | ≤ 1 % | 0.019 % | 0.012 % | 0.020 % | `ra_restart` |
 | Codes marked valid before the third conversion after a restart | 0 | 0 | 0 | 0 | `ra_restart` |
 | Integrator pole a, restore loss included (share ratio 0.89) | about 0.89 | 0.879 | 0.882 | 0.879 | `integrator` |
 | Top-plate attenuation alpha, comparator and RA gates as load | | 0.904 | 0.911 | 0.897 | `dac` |
@@ -68,13 +67,15 @@ core, first-cut comparator), drawn by `benches/plot_codes.py`.
 | Sampler on-resistance, 0 to 1 V | ≤ 500 Ω | 172 | 299 | 145 | `sampler` |
 
 With k from the `comparator` bench, G from `ra_gain` on the extracted core and a from the `integrator` bench of the same run,
-c = k G (1 - a) is 1.10, 0.99 and 1.07 at typ, slow and fast, inside the 0.6 to 1.6 that the loop needs. alpha does not enter, because
+c = k G (1 - a) is 1.09, 0.99 and 1.07 at typ, slow and fast, inside the 0.6 to 1.6 that the loop needs. alpha does not enter, because
 G is measured from the top plates.
 
-The whole converter at 0.5 V common mode took 91.0 s of CPU per conversion at slow and 69.1 s at fast in this run, where up
-to 8 simulations shared 8 cores; the typ record stopped. `ra_gain` took about 75 to 95 s a run. In this run the 156 bench runs
-took 24,560 s in all and `.ci/run` 3,537 s of wall time, above the 14,000 s and 45 minutes that we aim at. `doc/notes/converter-cpu-time.md` records what we tried for the
-CPU time.
+The whole converter at 0.5 V common mode took 93.0, 118.1 and 97.6 s of CPU per conversion at typ, slow and fast in this
+run, where up to 8 simulations shared 8 cores, and `ra_gain` about 95 to 165 s a run. The 158 bench runs took 32,306 s in
+all and `.ci/run` 4,502 s of wall time (six crossing runs shared the machine for its last 15 minutes). Both are far above
+the 14,000 s and 45 minutes that we aim at, and the slow converter and `adc_static` runs (2,085 to 2,165 s each) are above
+the 25 minutes that we aim at for one run. The 250 ps largest step that keeps the whole-converter records running takes
+about half again as many time points as the decks took before. `doc/notes/converter-cpu-time.md` records what we tried.
 
 The crossings of the specification's ranges are recorded in `doc/notes/crossings.md`. There the residue amplifier's gain
 leaves 13 to 24 at 105 C with a 1.08 V supply and at fast transistors, 1.32 V and -40 C, and the bias settles in 573 ns at

@@ -19,3 +19,14 @@ charge tolerance, with reltol 1e-4, or with gmin raised to 1e-11. The whole-conv
 tolerance. The block benches keep the default too, except `ra_gain`, which also takes a 4 ns largest step. There the two took a run from 212 s to 45 s of CPU.
 On the schematic core at typ the gain moved by 0.04 %; on the extracted core at typ it moved from 17.16 to 17.10 (-0.4 %)
 and the energy from 1.464 to 1.449 pJ (-1 %), against the row's 1.5 pJ.
+
+## Time steps with the logic in the deck
+
+ngspice lowers `trtol` from 7 to 1 for the whole circuit once an XSPICE device is present, and every whole-converter deck has
+the logic's bridges and `d_cosim`. On a 1.5 us cut of the typ `adc_static` deck at 0 FS, `set xtrtol=7` took the CPU time from
+120 s to 70 s (3,004 accepted time points). KLU saved 8 % on a 3 us cut (287 s against 266 s) and stays off.
+
+The same setting alone left the typ and slow converter decks stopping on ngspice's time step (`converter-timestep.md`). The
+250 ps largest step that mends this takes back most of the gain: a copy of the typ converter deck ran 8 us in 525 s with it
+(37,742 accepted points, four simulations sharing the machine), where the 250 ps floor alone asks for 32,000. The typ
+converter record took 1,251 s of CPU (69.5 s per conversion) in a `signoff sim` run with both settings.
