@@ -115,9 +115,9 @@ Each changed the plan, and no requirement was eased.
      - ``comparator`` bench: k with the main pair at V_CMT ± 50 mV and the integrator at V_CMT ± 10 mV (own row
        ``k_spread``, at most 25 %) and over 10 mismatch samples at slow (own row ``k_mismatch``). ``ra_gain`` with the
        top plates at V_CMT ± 50 mV (own row ``ra_gain_top_offset``). Whole converter at 0.45 and 0.55 V at typ, slow and
-       fast in ``make crossings``, with the integrator's growth and the lag-1 correlation of the code error (no growth at
-       0.55 V; the 0.45 V records stopped on ngspice's time step, see ``doc/notes/crossings.md``). The model's c at each
-       common mode is not built yet.
+       fast in ``make crossings``, with the integrator's growth and the lag-1 correlation of the code error (the
+       integrator stays within 6 mV at both common modes and every corner, see ``doc/notes/crossings.md``). The model's c
+       at each common mode is not built yet.
    * - S2
      - Serious. A clock stopped for 5 µs in slot 9 of a refresh conversion left ``bias_en`` and ``bias_hold`` high once
        the detector released, so C_B held a bias that had restarted from zero for 16 conversions while every code was

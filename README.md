@@ -78,8 +78,10 @@ the 25 minutes that we aim at for one run. The 250 ps largest step that keeps th
 about half again as many time points as the decks took before. `doc/notes/converter-cpu-time.md` records what we tried.
 
 The crossings of the specification's ranges are recorded in `doc/notes/crossings.md`. There the residue amplifier's gain
-leaves 13 to 24 at 105 C with a 1.08 V supply and at fast transistors, 1.32 V and -40 C, and the bias settles in 573 ns at
-slow transistors, 1.08 V and 105 C. These cases stand in `signoff/pending`.
+leaves 13 to 24 at 105 C with a 1.08 V supply and at fast transistors, 1.32 V and -40 C (`doc/notes/ra_core-load-headroom.md`
+records the load sizes tried), and V_CMT at the first valid code is up to 8.4 mV off at input common modes of 0.45 and 0.55 V.
+These cases stand in `signoff/pending`. The whole converter runs through at both common modes and every corner, within
+1.4 LSB, and the bias settles in 471 ns at slow transistors, 1.08 V and 105 C.
 
 ![Layout of ra_core](doc/ra_core_layout.png)
 

@@ -69,6 +69,24 @@ At 0.55 V the loop no longer grows: the first cut's integrator rose to ±41 mV i
 not by themselves show how much shaping is left; the model will carry that.
 
 At 0.45 V, typ and slow, ngspice stopped with 'timestep too small' at 10.5 us (typ), in the eleventh conversion. These
-runs came before the whole-converter decks held their largest step to 250 ps (`converter-timestep.md`). V_CMT at the first valid code is 5.1 mV (typ) and 6.6 mV (fast) off at 0.55 V, against 5 mV at the nominal
-common mode: the top plates sit about 48 mV below V_CMT during the first conversions and pull it down when they return.
-These three cases stand in `signoff/pending`.
+runs came before the whole-converter decks held their largest step to 250 ps (`converter-timestep.md`).
+
+### Again with the 250 ps largest step
+
+We ran the six cases again at commit e19aa43 (the bias change of 96efed9 and the decks' 250 ps largest step), with
+`signoff sim benches/crossings.toml converter --corner typ_cm045,slow_cm045,fast_cm045,typ_cm055,slow_cm055,fast_cm055
+--samples 0 -j 6` outside CI, in a scratch copy whose `adc.toml` allowed 60 minutes a run. Every record ran through.
+
+| Corner, input common mode | track error, LSB | integrator, largest mV | growth | lag-1 correlation | V_CMT at the first code, mV |
+|---|---|---|---|---|---|
+| typ, 0.45 V | 0.88 | 4.9 | 1.19 | -0.18 | 4.8 |
+| typ, 0.55 V | 0.96 | 6.0 | 0.86 | -0.18 | **5.4** |
+| slow, 0.45 V | 1.10 | 4.7 | 0.53 | -0.46 | **8.4** |
+| slow, 0.55 V | 1.39 | 3.8 | 1.06 | 0.00 | 3.7 |
+| fast, 0.45 V | 0.74 | 4.2 | 1.47 | -0.46 | 1.4 |
+| fast, 0.55 V | 0.88 | 6.0 | 0.52 | -0.54 | **7.3** |
+
+The integrator stays within 6 mV at both common modes and every corner, and the track error within 1.4 LSB. V_CMT at the
+first valid code misses 5 mV in three cases. Away from 0.5 V the top plates sit off V_CMT during the first conversions and move
+it when they return to it, and the divider (about 244 kOhm at the tap) with its 3 pF settles in about 0.7 us. A lower divider
+resistance or more decoupling would mend it, at some reference current or area. This case stands in `signoff/pending`.
