@@ -14,7 +14,7 @@ xadc vinp vinn vref clk rst_n code8 code7 code6 code5 code4 code3 code2 code1 co
 esample_top sample_top 0 xadc.sample_top 0 1
 vlevel level 0 {level}
 
-* The default relative tolerance holds the whole converter to about 45 s of CPU per conversion at typ.
+* The default relative tolerance, against the sign-off header's 1e-4, nearly halves the whole converter's CPU time.
 * A 0.1 fC charge tolerance was faster, but stopped the slow corner with 'timestep too small'.
 .option reltol=1e-3
 * The largest step is the logic's 250 ps output delay. Longer steps strode across the comparator's

@@ -40,7 +40,7 @@ def write_deck(folder, centre, common):
     saves = " ".join(f"v({name})" for name in WAVES)
     deck = f"""* whole converter, sine record
 {header}
-* The default relative tolerance holds the whole converter to about 45 s of CPU per conversion at typ.
+* The default relative tolerance, against the sign-off header's 1e-4, nearly halves the whole converter's CPU time.
 * A 0.1 fC charge tolerance was faster, but stopped the slow corner with 'timestep too small'.
 .option reltol=1e-3
 {netlist}
