@@ -20,7 +20,7 @@ second input pair in the next conversion. This gives NTF(z) = (1 − a·z⁻¹)/
 
 ## Results
 
-The figures below come from one sign-off run: `.ci/run` on a clean clone of commit e19aa43 with an empty HOME, which ran
+The figures below come from one sign-off run: `.ci/run` on a clean clone of commit 3a39a2e with an empty HOME, which ran
 `signoff run` on `signoff/adc.toml` and `signoff/ra_core.toml`. In both, `ra_core` is simulated from its extracted layout
 (capacitance only), with every other block from its schematic with estimated wire loads. The corners are typ (tt, 1.2 V,
 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 105 C, bcs passives). Nothing here comes from the model,
@@ -70,12 +70,12 @@ With k from the `comparator` bench, G from `ra_gain` on the extracted core and a
 c = k G (1 - a) is 1.09, 0.99 and 1.07 at typ, slow and fast, inside the 0.6 to 1.6 that the loop needs. alpha does not enter, because
 G is measured from the top plates.
 
-The whole converter at 0.5 V common mode took 93.0, 118.1 and 97.6 s of CPU per conversion at typ, slow and fast in this
-run, where up to 8 simulations shared 8 cores, and `ra_gain` about 95 to 165 s a run. The 158 bench runs took 32,306 s in
-all and `.ci/run` 4,502 s of wall time (six crossing runs shared the machine for its last 15 minutes). Both are far above
-the 14,000 s and 45 minutes that we aim at, and the slow converter and `adc_static` runs (2,085 to 2,165 s each) are above
-the 25 minutes that we aim at for one run. The 250 ps largest step that keeps the whole-converter records running takes
-about half again as many time points as the decks took before. `doc/notes/converter-cpu-time.md` records what we tried.
+The whole converter at 0.5 V common mode took 83.5, 105.4 and 85.4 s of CPU per conversion at typ, slow and fast in this
+run, where up to 8 simulations shared 8 cores. The 158 bench runs took 28,267 s in all and `.ci/run` 3,848 s of wall time.
+Both are far above the 14,000 s and 45 minutes that we aim at, and the slow converter and `adc_static` runs (1,905 to 1,956 s
+each) are above the 25 minutes that we aim at for one run. The 250 ps largest step that keeps the whole-converter records
+running takes about half again as many time points as the decks took before. `doc/notes/converter-cpu-time.md` records what
+we tried.
 
 The crossings of the specification's ranges are recorded in `doc/notes/crossings.md`. There the residue amplifier's gain
 leaves 13 to 24 at 105 C with a 1.08 V supply and at fast transistors, 1.32 V and -40 C (`doc/notes/ra_core-load-headroom.md`

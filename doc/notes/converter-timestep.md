@@ -48,5 +48,5 @@ Only the largest step removed the cause rather than moving the stop: the band ch
 the whole trajectory. The whole-converter decks now set `xtrtol=7` and a 250 ps largest step. `ra_restart`, which has no
 comparator, sets `xtrtol=7` only.
 
-With both settings, `.ci/run` on a clean clone of commit e19aa43 ran every whole-converter record through: the `converter`
+With both settings, `.ci/run` on clean clones of commits e19aa43 and 3a39a2e ran every whole-converter record through: the `converter`
 bench at typ, slow and fast and the nine `adc_static` levels, all on the extracted core, with the rows met (README).
