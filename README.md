@@ -71,7 +71,7 @@ c = k G (1 - a) is 1.09, 0.99 and 1.07 at typ, slow and fast, inside the 0.6 to 
 G is measured from the top plates.
 
 The whole converter at 0.5 V common mode took 83.5, 105.4 and 85.4 s of CPU per conversion at typ, slow and fast in this
-run, where up to 8 simulations shared 8 cores. The 158 bench runs took 28,267 s in all and `.ci/run` 3,848 s of wall time.
+run, where up to 8 simulations shared 8 cores, and `ra_restart` took 298 to 338 s a corner. The 158 bench runs took 28,267 s in all and `.ci/run` 3,848 s of wall time.
 Both are far above the 14,000 s and 45 minutes that we aim at, and the slow converter and `adc_static` runs (1,905 to 1,956 s
 each) are above the 25 minutes that we aim at for one run. The 250 ps largest step that keeps the whole-converter records
 running takes about half again as many time points as the decks took before. `doc/notes/converter-cpu-time.md` records what
