@@ -22,7 +22,7 @@ vlevel level 0 {level}
 * finished steps short.
 .tran 1n 18.0725u 0 250p
 .control
-* ngspice cuts trtol from 7 to 1 once XSPICE devices are present, which doubles the time points.
+* ngspice cuts trtol from 7 to 1 once XSPICE devices are present, which takes about half again as many time points.
 * The analog default is kept, and the largest step is held to 250 ps instead.
 set xtrtol=7
 save v(sample_top) v(code_valid) v(level) v(vinp) v(vinn) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)

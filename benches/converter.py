@@ -60,7 +60,7 @@ evcmt vcmt 0 xadc.xcore.vcmt 0 1
 * finished steps short.
 .tran {STEP} {record_end()} 0 250p
 .control
-* ngspice cuts trtol from 7 to 1 once XSPICE devices are present, which doubles the time points.
+* ngspice cuts trtol from 7 to 1 once XSPICE devices are present, which takes about half again as many time points.
 * The analog default is kept, and the largest step is held to 250 ps instead.
 set xtrtol=7
 save {saves} i(vdd) i(vref)

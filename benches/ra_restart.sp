@@ -92,7 +92,7 @@ asign_b one d_share_b NULL NULL d_sign_b d_sign_b_b sign_flop
 .model sign_flop d_tff(clk_delay=250p set_delay=250p reset_delay=250p ic=0 rise_delay=1p fall_delay=1p)
 
 .control
-* ngspice cuts trtol from 7 to 1 once XSPICE devices are present, which doubles the time points.
+* ngspice cuts trtol from 7 to 1 once XSPICE devices are present, which takes about half again as many time points.
 set xtrtol=7
 save v(xa.inp) v(xa.inn) v(xa.resp) v(xa.resn) v(xa.xdut.vb) v(amp_en_a) v(bias_en_a) v(code_valid_a) v(clock_lost_a)
 save v(xb.inp) v(xb.inn) v(xb.resp) v(xb.resn) v(xb.xdut.vb) v(amp_en_b) v(bias_en_b) v(code_valid_b) v(clock_lost_b)

@@ -22,7 +22,8 @@ way back from the step after it. The comparator bench alone never showed it, bec
 sources and its steps stay short.
 
 Two settings of the decks made this likely. With any XSPICE device in the circuit ngspice lowers `trtol` from 7 to 1
-("Reducing trtol to 1 for xspice 'A' devices"), which took twice the time points. And `d_cosim`, which cannot abandon a
+("Reducing trtol to 1 for xspice 'A' devices"), which took about half again as many time points (39,769 against 26,816 over
+the first 13.3 us of the typ `adc_static` deck at 0 FS). And `d_cosim`, which cannot abandon a
 time step, cuts a finished step short whenever the step after a logic input is longer than its output delay (250 ps).
 
 ## Tries
