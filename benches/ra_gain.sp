@@ -1,6 +1,6 @@
 ra_gain: residue-amplifier gain just before a bias refresh, energy, swing memory and hold step
 
-.param tslot=62.5n tconv=1u t0=250n tr=100p rs=300 base=0.5
+.param tslot=62.5n tconv={16*tslot} t0=250n tr=100p rs=300 base=0.5
 .param vres=7.8m
 * A larger residue in conversion 3 shows the compression; the model bench sets it, the gain row leaves it at zero.
 .param vres_large=0
@@ -83,10 +83,14 @@ Xstnp inn sample_top_b topcm vddb sg13_lv_pmos w=4u l=0.13u
 * DEVICE AND LOAD
 Xdut inp inn resp resn vcmt clk amp_en res_rst bias_en bias_hold lost_clear clock_lost vdd 0 ra_core
 Xint resp resn intp intn vcmt share res_rst int_clr vddb 0 integrator
+Xwrp resp 0 cparasitic c=4f    ; adc_core's xw_resp
+Xwrn resn 0 cparasitic c=4f    ; adc_core's xw_resn
 
 * Sixteen conversions of a small core: a 0.1 fC charge tolerance and a 4 ns largest step cut the
 * CPU time fourfold, and on the extracted core at typ move the gain by -0.4 % and the energy by -1 %.
 .option chgtol=1e-13
+
+.csparam clock_slot={tslot}
 
 .control
 save v(inp) v(inn) v(resp) v(resn) v(intp) v(intn) v(xdut.vb) i(vdd)
@@ -95,9 +99,10 @@ tran 0.5n 16.3u 0 4n
 
 * Sampling times, read by benches/ra_post.py: residue late in slot 11, output in slot 13 before share.
 let t0 = 250n
-let ts = 62.5n
+let ts = clock_slot
+let conversion = 16*ts
 echo "t0 $&t0" > times.txt
-echo "conversion 1e-6" >> times.txt
+echo "conversion $&conversion" >> times.txt
 let sample_in = 11.95*ts
 let sample_out = 13.4*ts
 echo "sample_in $&sample_in" >> times.txt

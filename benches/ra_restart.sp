@@ -56,6 +56,8 @@ Xstnp inn stb vcmt vdd sg13_lv_pmos w=4u l=0.13u
 * device and load
 Xdut inp inn resp resn vcmt clk amp_en res_rst bias_en bias_hold lost_clear clock_lost vdd vss ra_core
 Xint resp resn intp intn vcmt share res_rst int_clr vdd vss integrator
+Xwrp resp vss cparasitic c=4f    ; adc_core's xw_resp
+Xwrn resn vss cparasitic c=4f    ; adc_core's xw_resn
 .ends restart_lane
 
 Xa clk_free clk_a track_a sample_top_a amp_en_a share_a res_rst_a int_clr_a bias_en_a bias_hold_a lost_clear_a
