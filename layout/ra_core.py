@@ -357,8 +357,8 @@ def add_mim(row, x, device):
 
 def add_resistor(row, x, nets):
     # four equal rppd segments in series, joined at alternate ends
-    cell = pcell("rppd", {"w": "0.5u", "l": "21.05u"})
-    length = 21.05
+    length = 19.2
+    cell = pcell("rppd", {"w": "0.5u", "l": f"{length}u"})
     pitch = 1.5
     x = grid(x + 0.2)
     for k in range(4):
