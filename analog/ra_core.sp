@@ -115,13 +115,13 @@ Xmn2e n2 nb ns vss sg13_lv_nmos w=16u l=1u
 Xmn2f n2 nb ns vss sg13_lv_nmos w=16u l=1u
 Xmn2g n2 nb ns vss sg13_lv_nmos w=16u l=1u
 Xmn2h n2 nb ns vss sg13_lv_nmos w=16u l=1u
-* 40 kOhm sets 1.8 uA at typ, which holds the gain above 13 at ss, 1.08 V, 105 C with the
-* integrator and wire loads on C_RES. Four equal segments of 19.2 um: the 0.8 um taken off the
-* body makes up for the six extra 70 Ohm heads, so the total stays that of one 77.6 um bar.
-Xres1 ns res1 vss rppd w=0.5u l=19.2u
-Xres2 res1 res2 vss rppd w=0.5u l=19.2u
-Xres3 res2 res3 vss rppd w=0.5u l=19.2u
-Xres4 res3 vss vss rppd w=0.5u l=19.2u
+* 40 kOhm sets 1.76 uA at typ, which holds the gain above 13 at ss, 1.08 V, 105 C with the
+* integrator and wire loads on C_RES. Four equal segments of 19.55 um: the 0.8 um taken off the
+* body makes up for the six extra 70 Ohm heads, so the total stays that of one 79 um bar.
+Xres1 ns res1 vss rppd w=0.5u l=19.55u
+Xres2 res1 res2 vss rppd w=0.5u l=19.55u
+Xres3 res2 res3 vss rppd w=0.5u l=19.55u
+Xres4 res3 vss vss rppd w=0.5u l=19.55u
 Xmp1 nb pg vdd vdd sg13_lv_pmos w=1.4u l=2.8u    ; strong inversion, 4 um2 for the mirror
 Xmp2 pg pg vdd vdd sg13_lv_pmos w=1.4u l=2.8u
 
@@ -167,7 +167,7 @@ Xkick nb stc vdd vdd sg13_lv_pmos w=1u l=0.5u    ; several uA into nb
 * The pull-up is a quarter of the core current and the sense four diode units, so the follower lets go
 * where the sense carries 1.6 times the pull-up, about 0.5 nUT below V_B at every corner.
 Xvs stv vbp vss vss sg13_lv_nmos w=2.4u l=4u ng=4    ; four 0.6 um fingers, the V_B diode unit
-Xvw stv pg vdd vdd sg13_lv_pmos w=0.7u l=5.6u    ; mirror copy at a quarter, about 0.45 uA at typ
+Xvw stv pg vdd vdd sg13_lv_pmos w=0.7u l=5.6u    ; mirror copy at a quarter, about 0.44 uA at typ
 Xvoff stv en_b vss vss sg13_lv_nmos w=0.3u l=0.13u
 Xfast vdd stv vbp vss sg13_lv_nmos w=1u l=0.13u    ; tens of uA into C_B
 

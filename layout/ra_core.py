@@ -357,7 +357,7 @@ def add_mim(row, x, device):
 
 def add_resistor(row, x, nets):
     # four equal rppd segments in series, joined at alternate ends
-    length = 19.2
+    length = 19.55
     cell = pcell("rppd", {"w": "0.5u", "l": f"{length}u"})
     pitch = 1.5
     x = grid(x + 0.2)
