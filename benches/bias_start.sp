@@ -59,6 +59,8 @@ let hold_open = t0 + 10.5*62.5n
 echo "t0 $&t0" > times.txt
 echo "hold_open $&hold_open" >> times.txt
 
+* At sharp edges ngspice steps by about a femtosecond; fifteen digits keep those times in order.
+set numdgt=15
 set wr_singlescale
 set wr_vecnames
 wrdata bias_start.txt v(xdut.vb)

@@ -117,6 +117,8 @@ let amp_off = 13*ts
 echo "amp_on $&amp_on" >> times.txt
 echo "amp_off $&amp_off" >> times.txt
 
+* At sharp edges ngspice steps by about a femtosecond; fifteen digits keep those times in order.
+set numdgt=15
 set wr_singlescale
 set wr_vecnames
 wrdata ra_gain.txt v(inp) v(inn) v(resp) v(resn) v(intp) v(intn) v(xdut.vb) i(vdd)

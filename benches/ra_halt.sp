@@ -93,6 +93,8 @@ echo "stop_refresh_high $&stop3" >> times.txt
 echo "stop_refresh_low $&stop4" >> times.txt
 echo "stop_between_high $&stop5" >> times.txt
 echo "stop_between_low $&stop6" >> times.txt
+* At sharp edges ngspice steps by about a femtosecond; fifteen digits keep those times in order.
+set numdgt=15
 set wr_singlescale
 set wr_vecnames
 wrdata ra_halt.txt i(vd1) i(vd2) i(vd3) i(vd4) i(vd5) i(vd6)
