@@ -42,7 +42,7 @@ Blocks
    * - ``ra_core`` (drawn)
      - ``analog/ra_core.sp``, ``layout/ra_core.py``
      - duty-cycled RA with C_RES (51 fF), constant-gm bias held on 2 pF and refreshed every 16 conversions, latched
-       clock-loss detector; 101.1 um x 275.4 um
+       clock-loss detector; 101.1 um x 273.9 um
    * - ``nssar_ctrl``
      - ``rtl/nssar_ctrl.sv``
      - slot counter, SAR register with a clock gate per DAC bit, phases, refresh, code register, restart after clock loss
@@ -68,7 +68,7 @@ Ports
      - 1.2 V (1.08 to 1.32 V)
    * - ``clk``
      - in
-     - 16 MHz ± 2 %, sixteen clocks per conversion
+     - 16 MHz ± 1.5 %, sixteen clocks per conversion
    * - ``rst_n``
      - in
      - low: conversions stop, phases clear asynchronously, integrator cleared
@@ -107,7 +107,9 @@ the 2 pF hold capacitor until slot 10. If no clock edge arrives for about 0.3 to
 off and latches ``clock_lost``. When the clock returns, the logic restarts as after a reset, so no halt leaves a wrong bias
 held, and the RA's tied outputs are parked on V_CMT while the trip is latched. The converter runs only at 16 MHz and 1 MS/s:
 the logic has no request input yet, a slower clock changes the RA's gain, which follows the clock period, and a clock
-stopped between conversions trips the detector.
+stopped between conversions trips the detector. The RA's gain at ss, 1.08 V, 105 C sets the clock's tolerance: at 16.32 MHz
+it reads 12.99 with the top plates 50 mV high, below 13, so the tolerance is ± 1.5 % (extracted, ``ra_gain`` by
+``signoff sim`` at 0fc1505's circuit).
 
 Electrical characteristics
 --------------------------
@@ -125,9 +127,9 @@ cell, and the clock through 50 Ohm with 100 ps edges.
      - fast
      - Source
    * - vdd current at 1 MS/s, analog blocks (average over 16 conversions)
-     - 5.75 µA
-     - 4.62 µA
-     - 7.78 µA
+     - 5.80 µA
+     - 4.65 µA
+     - 7.84 µA
      - extracted, ``converter`` (charge drawn over 16 µs)
    * - vdd current at 1 MS/s, routed logic (1.2 V)
      - 23.5 µA
@@ -136,7 +138,7 @@ cell, and the clock through 50 Ohm with 100 ps edges.
      - routed, ``logic_flow`` (28.2 µW at 1.2 V)
    * - vref current at 1 MS/s (DAC and the V_CMT divider, about 3 µA of it)
      - 4.08 µA
-     - 3.91 µA
+     - 3.92 µA
      - 4.30 µA
      - extracted, ``converter``
    * - vref source assumed
@@ -207,7 +209,7 @@ Nothing is trimmed.
 Results
 -------
 
-The figures below come from ``.ci/run`` on a clean clone of commit 023bb21 with an empty HOME, which runs ``signoff run``
+The figures below come from ``.ci/run`` on a clean clone of commit 837b064 with an empty HOME, which runs ``signoff run``
 on ``signoff/adc.toml`` and ``signoff/ra_core.toml``; its verdicts were SIGNOFF OPEN for adc (the one failing row,
 ``decisions_against``, is on the pending list) and SIGNOFF PASS for ra_core. "Extracted" marks figures simulated with
 ``ra_core`` from its extracted layout (capacitance only) and every other block from its schematic with estimated wire
@@ -216,8 +218,8 @@ parameters come from short block runs at the same corner inside the same bench. 
 so every noise figure of a clocked block is an estimate from ``.noise``. Each figure is given with its unit; two values
 joined by "and" are a pair, two joined by "to" a range.
 
-"Worst of the input common modes" in the SNDR row is the lowest of the three medians; at typ that is 0.45 V (75.06 dB, as
-at 0.5 V, against 75.12 dB at 0.55 V).
+"Worst of the input common modes" in the SNDR row is the lowest of the three medians; at typ that is 0.45 V (75.11 dB, against
+75.14 dB at 0.5 V and 75.16 dB at 0.55 V).
 
 How the model is compared
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -246,69 +248,69 @@ Rows of the specification
      - Source, bench
    * - SNDR at -1 dBFS, median of 20 DAC seeds, worst of the input common modes 0.45, 0.5 and 0.55 V
      - ≥ 70 dB
-     - 75.06 dB
-     - 74.99 dB
-     - 75.06 dB
+     - 75.11 dB
+     - 75.07 dB
+     - 75.13 dB
      - model, ``model``
    * - SNDR stretch, SFDR stretch (gate nothing)
      - ≥ 76 dB, ≥ 80 dB
-     - 75.06 dB, 78.27 dB (both missed)
+     - 75.11 dB, 78.29 dB (both missed)
      - 
      - 
      - model, ``model``
    * - Model against transistors, rms of the integrator output on the transistors' own decisions
      - ≤ 15 %
-     - 5.38 %
-     - 13.8 %
-     - 9.7 %
+     - 7.13 %
+     - 13.21 %
+     - 8.15 %
      - model and extracted, ``converter``
    * - Worst code against the sampled input
      - ≤ 4 LSB
      - 0.96 LSB
      - 1.49 LSB
-     - 0.88 LSB
+     - 1.12 LSB
      - extracted, ``converter``
    * - Mean of 16 codes at -0.9, 0, +0.9 FS (worst level)
      - ≤ 0.4 %FS
      - 0.0195 %FS
      - 0.0195 %FS
-     - 0.0049 %FS
+     - 0.0073 %FS
      - extracted, ``adc_static``
    * - Whole-ADC power, analog on transistors and logic routed; the row binds at typ, and slow and fast add the routed logic power at typ to the corner's analog power
      - ≤ 40 µW at typ
-     - 39.17 µW
-     - 37.11 µW
-     - 42.76 µW
+     - 39.23 µW
+     - 37.13 µW
+     - 42.85 µW
      - extracted and routed, ``converter``
    * - RA gain just before a bias refresh
      - 13 to 24
-     - 16.97
-     - 15.37
-     - 17.70
+     - 17.52
+     - 15.52
+     - 18.32
      - extracted, ``ra_gain``
    * - RA gain, 30 mismatch samples at slow
      - 13 to 24
      - 
-     - 14.75 to 16.25
+     - 14.18 to 16.58
      - 
      - extracted, ``ra_gain``
    * - RA and bias energy per conversion (binds at typ)
      - ≤ 1.5 pJ
-     - 1.41 pJ
-     - 0.91 pJ
-     - 2.17 pJ
+     - 1.47 pJ
+     - 0.94 pJ
+     - 2.26 pJ
      - extracted, ``ra_gain``
    * - RA and bias current with clocks halted
      - ≤ 100 nA at fast
      - 
      - 
-     - 47.0 nA
+     - 46.9 nA
      - extracted, ``ra_halt``
    * - Bias settling to 0.1 % from zero
      - ≤ 500 ns
      - 336 ns
-     - 337 ns
-     - 227 ns
+     - 350 ns
+     - 249 ns
      - extracted, ``bias_start``
    * - Logic bench failures, conversions checked
      - 0, ≥ 1000
@@ -344,56 +346,63 @@ Own figures
    * - RA gain over ss and ff, 1.08 and 1.32 V, -40 and 105 C, top plates at V_CMT and ± 50 mV (``ra_gain_range``)
      - 13 to 24
      - 
-     - 13.08 to 16.66
-     - 15.72 to 21.78
+     - 13.26 to 17.14
+     - 16.11 to 22.57
      - extracted, ``ra_gain``
    * - RA gain, 10 mismatch samples at ff, 1.32 V, -40 C (``ra_gain_mismatch_cold``)
      - 13 to 24
      - 
      - 
-     - 20.79 to 22.86
+     - 20.50 to 23.85
      - extracted, ``ra_gain``
    * - RA gain with the top plates at V_CMT - 50 mV and + 50 mV
      - 13 to 24
-     - 16.87 and 17.02
-     - 15.15 and 15.55
-     - 17.70 and 17.65
+     - 17.44 and 17.54
+     - 15.31 and 15.67
+     - 18.35 and 18.26
      - extracted, ``ra_gain``
+   * - RA gain at the ends of the clock range: ss, 1.08 V, 105 C at 16.24 MHz and ff, 1.32 V, -40 C at 15.76 MHz, top plates at V_CMT and ± 50 mV
+     - 13 to 24
+     - 
+     - 13.05 to 13.14
+     - 22.83 to 23.05
+     - extracted, ``ra_gain`` at 0fc1505's circuit: ``--at tslot=6.157635e-08`` by ``signoff sim``, and at 15.76 MHz a copy
+       of its deck that runs to 16.6 us (``doc/notes/ra_core-gain-wire-loads.md``)
    * - Least drain-source voltage of the RA pair and tail over the amplifying slot
      - 
-     - 371 mV, 288 mV
-     - 284 mV, 229 mV
-     - 453 mV, 342 mV
+     - 366 mV, 284 mV
+     - 283 mV, 227 mV
+     - 447 mV, 337 mV
      - extracted, ``ra_gain``
    * - Bias settling over supply and temperature (``bias_startup_range``), worst at ss, 1.08 V, 105 C
      - ≤ 500 ns
      - 
-     - 487 ns
+     - 480 ns
      - 
      - extracted, ``bias_start``
    * - SNDR over supply and temperature (``sndr_range``), median of 20 seeds
      - ≥ 70 dB
      - 
-     - 74.59 to 75.01 dB
-     - 75.00 to 75.42 dB
+     - 74.71 to 75.07 dB
+     - 75.08 to 75.44 dB
      - model, ``model``
    * - Transistor decisions against the model's comparator by over three sigma of its noise (``decisions_against``)
      - ≤ 1
-     - 3 (missed)
+     - 2 (missed)
      - 3 (missed)
      - 1
      - model and extracted, ``converter``
    * - Model against transistors, free-running
      - 
-     - 25.4 %
-     - 7.1 %
-     - 22.0 %
+     - 16.1 %
+     - 8.1 %
+     - 26.9 %
      - model and extracted, ``converter``
    * - Analog and reference power (logic excluded)
      - 
-     - 10.97 µW
-     - 8.91 µW
-     - 14.56 µW
+     - 11.03 µW
+     - 8.93 µW
+     - 14.65 µW
      - extracted, ``converter``
    * - Routed logic power at one conversion per microsecond
      - 12 µW (plan)
@@ -403,15 +412,15 @@ Own figures
      - routed, ``logic_flow``
    * - V_CMT at the first valid code against 0.6 vref
      - ≤ 5 mV
-     - 1.25 mV
-     - 0.03 mV
-     - 2.22 mV
+     - 1.22 mV
+     - 0.01 mV
+     - 2.19 mV
      - extracted, ``converter``
    * - Integrator common mode against V_CMT, sine record
      - ≤ 10 mV
-     - 4.52 mV
-     - 1.73 mV
-     - 8.34 mV
+     - 4.42 mV
+     - 1.62 mV
+     - 8.16 mV
      - extracted, ``converter``
    * - Comparator decision for 1 mV
      - ≤ 15 ns
@@ -451,14 +460,14 @@ Own figures
      - schematic, ``comparator``
    * - RA gain after a clock-loss restart, least and greatest
      - 13 to 24
-     - 17.03 and 17.03
-     - 15.46 and 15.46
-     - 18.71 and 18.71
+     - 17.56 and 17.56
+     - 15.60 and 15.60
+     - 19.33 and 19.33
      - extracted, ``ra_restart``
    * - Gain after a restart against the undisturbed run
      - ≤ 1 %
-     - 0.015 %
-     - 0.060 %
+     - 0.010 %
+     - 0.063 %
      - 0.002 %
      - extracted, ``ra_restart``
    * - Integrator pole a from its block bench
@@ -477,8 +486,8 @@ Own figures
 Loop figures
 ~~~~~~~~~~~~
 
-These are the model's parameters as its block runs measured them in the same sign-off run (``model`` bench, at the input
-common mode of the lowest SNDR, 0.45 V at every corner, where one value is given). Both comparator noise figures are the
+These are the model's parameters as its block runs measured them in the same sign-off run (``model`` bench, at an input common
+mode of 0.45 V where one value is given; the lowest SNDR is at 0.45 V at typ and slow and at 0.55 V at fast). Both comparator noise figures are the
 pairs' input-referred density from ``.noise`` integrated up to 1/(2 T), T being the integration time: the ``comparator``
 bench (own figures) reads T at each corner, the model's block run (``benches/model_comparator.sp``) takes the 2.5 ns of typ
 at every corner, with the main pair at the top plates' common mode of a 0.45 V input. T is longer at slow and shorter at
@@ -495,25 +504,25 @@ differ by up to 0.003.
      - slow
      - fast
    * - c = k G (1 - a) at input common modes of 0.45, 0.5 and 0.55 V (own rows, 0.6 to 1.6)
-     - 1.07, 1.09, 1.12
-     - 0.93, 0.95, 0.97
-     - 1.13, 1.17, 1.20
+     - 1.13, 1.16, 1.19
+     - 0.97, 0.99, 1.00
+     - 1.20, 1.24, 1.28
    * - k at input common modes of 0.45, 0.5 and 0.55 V
      - 0.515, 0.530, 0.544
      - 0.505, 0.520, 0.535
      - 0.520, 0.535, 0.549
    * - RA gain G from the top plates at 0.45, 0.5 and 0.55 V, just before a refresh
-     - 17.01, 16.97, 16.89
-     - 15.53, 15.37, 15.17
-     - 17.64, 17.70, 17.72
+     - 17.54, 17.52, 17.45
+     - 15.66, 15.52, 15.33
+     - 18.25, 18.32, 18.36
    * - RA gain G after a refresh and just before the next, at 0.45 V
-     - 17.08, 17.01
-     - 15.58, 15.53
-     - 18.65, 17.64
+     - 17.61, 17.54
+     - 15.71, 15.66
+     - 19.27, 18.25
    * - Integrator pole a, restore included, and loss between shares
-     - 0.878, 0.76 %
-     - 0.881, 0.72 %
-     - 0.877, 0.87 %
+     - 0.875, 0.76 %
+     - 0.878, 0.72 %
+     - 0.873, 0.87 %
    * - Top-plate attenuation alpha
      - 0.894
      - 0.901
@@ -527,17 +536,17 @@ differ by up to 0.003.
      - 183 µV
      - 234 µV
    * - RA noise at the top plates, estimate from ``.noise`` (schematic amplifier and bias)
-     - 99 µV
-     - 92 µV
-     - 104 µV
+     - 97 µV
+     - 85 µV
+     - 102 µV
    * - RA offset at the top plates, at 0.45 V
+     - 0.14 mV
      - 0.15 mV
-     - 0.16 mV
-     - 0.11 mV
+     - 0.10 mV
    * - RA gain compression, relative loss per V² of top-plate residue, at 0.45 V
-     - 207
-     - 137
-     - 400
+     - 215
+     - 127
+     - 405
    * - SNDR of the DAC seed with the lowest figure
      - 65.5 dB
      - 65.5 dB
@@ -595,7 +604,7 @@ model-plots`` draws the model's plots from a fresh typ run).
 Known limitations
 -----------------
 
-- On the transistors' own decisions the model meets 15 % (5.4, 13.8 and 9.7 % at typ, slow and fast), but 3, 3 and 1 of
+- On the transistors' own decisions the model meets 15 % (7.1, 13.2 and 8.2 % at typ, slow and fast), but 2, 3 and 1 of
   the transistors' decisions in a record go against the model's comparator input by more than three sigma of its noise,
   against at most 1 (``decisions_against``, pending). They stay with the transistors' own integrator voltage in the
   margin, so they are the comparator's (``doc/notes/model-agreement.md``).
@@ -609,8 +618,8 @@ Known limitations
 - If the clock stops within the three clocks after a reset or a restart, while ``lost_clear`` is still asserted, the trip is
   cleared without a restart and the bias has 592 ns to start before the hold opens (``doc/notes/nssar_ctrl-start-phases.md``).
 - ``rst_n`` reaches the logic's asynchronous resets directly, so the host must release it away from a rising clock edge.
-- The clean-clone run named above took 15,856 s of CPU by ``times`` (2,395 s of wall time on 8 cores), against the 12,000 s
-  that a 2-core machine finishes in CI's 120 minutes; a whole-converter record takes 580 to 820 s of its own CPU (README,
+- The clean-clone run named above took 17,892 s of CPU by ``times`` (2,757 s of wall time on 8 cores), against the 12,000 s
+  that a 2-core machine finishes in CI's 120 minutes; a whole-converter record takes 640 to 820 s of its own CPU (README,
   ``doc/notes/converter-cpu-time.md``).
 - Conversions run whenever the clock runs: the logic has no request input, and a clock stopped between conversions for
   more than about 0.3 to 3 us trips the clock-loss detector, which restarts the converter and discards two codes. Lower

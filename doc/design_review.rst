@@ -97,7 +97,7 @@ Minor findings
      - ``model`` bench (``model/records.py``): bin 197 of 2^16 conversions, 3.006 kHz. The datasheet plots SNDR against the
        tone frequency.
    * - M5
-     - The clock is fixed at 16 MHz ± 2 %, and lower sample rates come from idle clocks between conversions.
+     - The clock is fixed at 16 MHz ± 1.5 %, and lower sample rates come from idle clocks between conversions.
      - The datasheet's Timing section (``doc/datasheet.rst``).
    * - M6
      - The input common mode is 0.5 ± 0.05 V.
@@ -178,7 +178,7 @@ Third round
 -----------
 
 The landed converter was read against the specification as a designer would at a design review, with short block runs at
-the crossings of the specification's ranges and runs of the loop model. Four of its findings are listed here: two concern the residue
+the crossings of the specification's ranges and runs of the loop model. Five of its findings are listed here: three concern the residue
 amplifier and the model's view of it, two the comparator and the model's comparison. The plan carries each fix, and no requirement
 was eased.
 
@@ -229,6 +229,10 @@ was eased.
        run of 023bb21 gave 5.38, 13.8 and 9.7 % at typ, slow and fast.
      - Row ``model_agreement`` (``converter.rms_error_pct``); ``rms_error_free_pct`` printed beside it; own row
        ``decisions_against`` (3, 3 and 1 against at most 1, pending).
+   * - T7
+     - Serious. ``ra_gain`` left out ``adc_core``'s 4 fF wire loads on resp and resn; with them, ss, 1.08 V, 105 C read 12.75.
+     - Benches load C_RES as ``adc_core``; bias resistor 40.3 kOhm.
+     - ``ra_gain_range``; ``tests/test_bench_loads.py``.
 
 Review of the redrawn amplifier
 -------------------------------

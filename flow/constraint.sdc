@@ -1,7 +1,7 @@
 current_design nssar_ctrl
 
 # CLOCK
-# 16 MHz. The setup uncertainty covers the clock's 2 % tolerance.
+# 16 MHz. The setup uncertainty, 2 % of the period, covers the clock's tolerance.
 create_clock -name clk -period 62.5 [get_ports clk]
 set_clock_uncertainty -setup 1.25 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]

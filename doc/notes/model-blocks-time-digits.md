@@ -19,3 +19,9 @@ took ngspice's transient fallback; whether that is why the step fell this short 
 
 The block runs set `numdgt=15`. The same deck, rerun by hand from that run's folder with it, wrote 3592 points in strictly
 rising time. `tests/test_model_blocks.py` runs a deck with two breakpoints 1 fs apart and reads its table back.
+
+## The amplifier benches
+
+A copy of `ra_gain` run by hand with the kit's own `.spiceinit` (ff, 1.32 V, -40 C, clock at 15.76 MHz) wrote two equal
+times in its table, and `ra_post.py` stopped on it. The sign-off's runs set ten digits, which kept those steps apart so far.
+`ra_gain`, `bias_start` and `ra_halt` write raw time points, so each deck now sets `numdgt=15` before wrdata itself.
