@@ -20,7 +20,7 @@ second input pair in the next conversion. This gives NTF(z) = (1 − a·z⁻¹)/
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 023bb21 with an empty HOME on an otherwise idle 8-core
+The figures below come from `.ci/run` on a clean clone of commit 837b064 with an empty HOME on an otherwise idle 8-core
 machine, which runs `signoff run` on `signoff/adc.toml` and `signoff/ra_core.toml`. Transistor figures are simulated with
 `ra_core` from its extracted layout (capacitance only) and every other block from its schematic with estimated wire loads
 ("extracted" below). Model figures come from the Python model with parameters that short block runs measured at the same
@@ -29,36 +29,37 @@ corner inside the same bench. The corners are typ (tt, 1.2 V, 27 C), slow (ss, 1
 
 | Row (specification) | Limit | typ | slow | fast | Source, bench |
 |---|---|---|---|---|---|
-| SNDR at -1 dBFS, median of 20 DAC seeds, worst of the input common modes 0.45, 0.5, 0.55 V | ≥ 70 dB | 75.06 dB | 74.99 dB | 75.06 dB | model, `model` |
-| SNDR stretch, SFDR stretch (gate nothing) | ≥ 76 dB, ≥ 80 dB | 75.06 dB, 78.27 dB (both missed) | | | model, `model` |
-| Model against transistors, rms of the integrator output on the transistors' decisions | ≤ 15 % | 5.38 % | 13.8 % | 9.7 % | model and extracted, `converter` |
-| Worst code against the sampled input | ≤ 4 LSB | 0.96 LSB | 1.49 LSB | 0.88 LSB | extracted, `converter` |
-| Mean of 16 codes at -0.9, 0, +0.9 FS (worst level) | ≤ 0.4 %FS | 0.0195 %FS | 0.0195 %FS | 0.0049 %FS | extracted, `adc_static` |
-| Whole-ADC power, analog on transistors and logic routed (binds at typ; slow and fast add the typ logic power) | ≤ 40 µW at typ | 39.17 µW | 37.11 µW | 42.76 µW | extracted and routed, `converter` |
-| RA gain just before a bias refresh | 13 to 24 | 16.97 | 15.37 | 17.70 | extracted, `ra_gain` |
-| RA gain, 30 mismatch samples at slow | 13 to 24 | | 14.75 to 16.25 | | extracted, `ra_gain` |
-| RA and bias energy per conversion (binds at typ) | ≤ 1.5 pJ | 1.41 pJ | 0.91 pJ | 2.17 pJ | extracted, `ra_gain` |
-| RA and bias current with clocks halted | ≤ 100 nA at fast | | | 47.0 nA | extracted, `ra_halt` |
-| Bias settling to 0.1 % from zero | ≤ 500 ns | 336 ns | 337 ns | 227 ns | extracted, `bias_start` |
+| SNDR at -1 dBFS, median of 20 DAC seeds, worst of the input common modes 0.45, 0.5, 0.55 V | ≥ 70 dB | 75.11 dB | 75.07 dB | 75.13 dB | model, `model` |
+| SNDR stretch, SFDR stretch (gate nothing) | ≥ 76 dB, ≥ 80 dB | 75.11 dB, 78.29 dB (both missed) | | | model, `model` |
+| Model against transistors, rms of the integrator output on the transistors' decisions | ≤ 15 % | 7.13 % | 13.21 % | 8.15 % | model and extracted, `converter` |
+| Worst code against the sampled input | ≤ 4 LSB | 0.96 LSB | 1.49 LSB | 1.12 LSB | extracted, `converter` |
+| Mean of 16 codes at -0.9, 0, +0.9 FS (worst level) | ≤ 0.4 %FS | 0.0195 %FS | 0.0195 %FS | 0.0073 %FS | extracted, `adc_static` |
+| Whole-ADC power, analog on transistors and logic routed (binds at typ; slow and fast add the typ logic power) | ≤ 40 µW at typ | 39.23 µW | 37.13 µW | 42.85 µW | extracted and routed, `converter` |
+| RA gain just before a bias refresh | 13 to 24 | 17.52 | 15.52 | 18.32 | extracted, `ra_gain` |
+| RA gain, 30 mismatch samples at slow | 13 to 24 | | 14.18 to 16.58 | | extracted, `ra_gain` |
+| RA and bias energy per conversion (binds at typ) | ≤ 1.5 pJ | 1.47 pJ | 0.94 pJ | 2.26 pJ | extracted, `ra_gain` |
+| RA and bias current with clocks halted | ≤ 100 nA at fast | | | 46.9 nA | extracted, `ra_halt` |
+| Bias settling to 0.1 % from zero | ≤ 500 ns | 336 ns | 350 ns | 249 ns | extracted, `bias_start` |
 | Logic bench failures, conversions checked | 0, ≥ 1000 | 0, 1225 | | | RTL, `logic_bench` |
 | Outputs unknown after reset | 0 | 0 | | | RTL, `logic_reset` |
 
 | Own figure | Target | typ | slow | fast | Source, bench |
 |---|---|---|---|---|---|
-| RA gain over ss and ff, 1.08 and 1.32 V, -40 and 105 C, top plates at V_CMT and ± 50 mV (`ra_gain_range`) | 13 to 24 | | 13.08 to 16.66 | 15.72 to 21.78 | extracted, `ra_gain` |
-| RA gain, 10 mismatch samples at ff, 1.32 V, -40 C (`ra_gain_mismatch_cold`) | 13 to 24 | | | 20.79 to 22.86 | extracted, `ra_gain` |
-| Least drain-source voltage of the RA pair and tail over the amplifying slot | | 371 mV, 288 mV | 284 mV, 229 mV | 453 mV, 342 mV | extracted, `ra_gain` |
-| Same at ss, 1.08 V, 105 C with the top plates 50 mV high | | | 158 mV, 302 mV | | extracted, `ra_gain` |
-| Bias settling over supply and temperature (`bias_startup_range`), worst at ss, 1.08 V, 105 C | ≤ 500 ns | | 487 ns | | extracted, `bias_start` |
-| SNDR over supply and temperature (`sndr_range`), median of 20 seeds | ≥ 70 dB | | 74.59 to 75.01 dB | 75.00 to 75.42 dB | model, `model` |
-| Transistor decisions against the model's comparator by over 3 sigma (`decisions_against`) | ≤ 1 | 3 (missed) | 3 (missed) | 1 | model and extracted, `converter` |
-| Model against transistors, free-running (no limit) | | 25.4 % | 7.1 % | 22.0 % | model and extracted, `converter` |
+| RA gain over ss and ff, 1.08 and 1.32 V, -40 and 105 C, top plates at V_CMT and ± 50 mV (`ra_gain_range`) | 13 to 24 | | 13.26 to 17.14 | 16.11 to 22.57 | extracted, `ra_gain` |
+| RA gain, 10 mismatch samples at ff, 1.32 V, -40 C (`ra_gain_mismatch_cold`) | 13 to 24 | | | 20.50 to 23.85 | extracted, `ra_gain` |
+| Least drain-source voltage of the RA pair and tail over the amplifying slot | | 366 mV, 284 mV | 283 mV, 227 mV | 447 mV, 337 mV | extracted, `ra_gain` |
+| Same at ss, 1.08 V, 105 C with the top plates 50 mV high | | | 156 mV, 299 mV | | extracted, `ra_gain` |
+| RA gain at ss, 1.08 V, 105 C with the clock at 16.24 MHz (+1.5 %), top plates at V_CMT and ± 50 mV | 13 to 24 | | 13.05 to 13.14 | | extracted, `ra_gain` with `--at tslot=6.157635e-08`, one `signoff sim` at 0fc1505 |
+| Bias settling over supply and temperature (`bias_startup_range`), worst at ss, 1.08 V, 105 C | ≤ 500 ns | | 480 ns | | extracted, `bias_start` |
+| SNDR over supply and temperature (`sndr_range`), median of 20 seeds | ≥ 70 dB | | 74.71 to 75.07 dB | 75.08 to 75.44 dB | model, `model` |
+| Transistor decisions against the model's comparator by over 3 sigma (`decisions_against`) | ≤ 1 | 2 (missed) | 3 (missed) | 1 | model and extracted, `converter` |
+| Model against transistors, free-running (no limit) | | 16.1 % | 8.1 % | 26.9 % | model and extracted, `converter` |
 | Input held before the top plates open (the model's `sampling_lag_s`) | | 6.0 ns | 14.1 ns | 3.0 ns | extracted, block run of `converter` |
-| c = k G (1 - a) at input common modes 0.45, 0.5, 0.55 V, each with its own G | 0.6 to 1.6 | 1.07, 1.09, 1.12 | 0.93, 0.95, 0.97 | 1.13, 1.17, 1.20 | model, `model` |
-| RA gain G at input common modes 0.45, 0.5, 0.55 V | | 17.01, 16.97, 16.89 | 15.53, 15.37, 15.17 | 17.64, 17.70, 17.72 | model, `model` |
-| V_CMT at the first valid code against 0.6 vref (`vcmt_first_code`) | ≤ 5 mV | 1.25 mV | 0.03 mV | 2.22 mV | extracted, `converter` |
-| Integrator common mode against V_CMT, sine record | ≤ 10 mV | 4.52 mV | 1.73 mV | 8.34 mV | extracted, `converter` |
-| Analog and reference power (logic excluded) | | 10.97 µW | 8.91 µW | 14.56 µW | extracted, `converter` |
+| c = k G (1 - a) at input common modes 0.45, 0.5, 0.55 V, each with its own G | 0.6 to 1.6 | 1.13, 1.16, 1.19 | 0.97, 0.99, 1.00 | 1.20, 1.24, 1.28 | model, `model` |
+| RA gain G at input common modes 0.45, 0.5, 0.55 V | | 17.54, 17.52, 17.45 | 15.66, 15.52, 15.33 | 18.25, 18.32, 18.36 | model, `model` |
+| V_CMT at the first valid code against 0.6 vref (`vcmt_first_code`) | ≤ 5 mV | 1.22 mV | 0.01 mV | 2.19 mV | extracted, `converter` |
+| Integrator common mode against V_CMT, sine record | ≤ 10 mV | 4.42 mV | 1.62 mV | 8.16 mV | extracted, `converter` |
+| Analog and reference power (logic excluded) | | 11.03 µW | 8.93 µW | 14.65 µW | extracted, `converter` |
 | Routed logic power at one conversion per microsecond | 12 µW (plan) | 28.2 µW | | | routed, `logic_flow` |
 
 Its verdicts were SIGNOFF OPEN for `adc.toml`, whose one failing row, `decisions_against`, stands in `signoff/pending`, and
@@ -66,10 +67,10 @@ SIGNOFF PASS for `ra_core.toml`. The model now runs on the transistors' own code
 held 3 to 14 ns before the top plates open, as its block runs measure it (`doc/notes/model-agreement.md`); the decisions
 that go against its comparator are the comparator's, whose k in clocked use is still open.
 
-That run took 15,856 s of CPU (user plus system of all its children, from `times` at the end of `.ci/run`) and 2,395 s
-of wall time. By each run's own CPU, the nine `adc_static` records took 5,871 s (579 to 717 s each), the three `converter` records 775 to 820 s
-each with the model's block runs, the 73 `ra_gain` runs 3,334 s (42 to 49 s each) and the eleven `model` runs 1,622 s
-(129 to 180 s each). This is over the 12,000 s of CPU that a 2-core machine finishes in CI's 120 minutes, so
+That run took 17,892 s of CPU (user plus system of all its children, from `times` at the end of `.ci/run`) and 2,757 s
+of wall time. By each run's own CPU, the nine `adc_static` records took 6,513 s (640 to 818 s each), the three `converter` records 770 to 790 s
+each with the model's block runs, the 73 `ra_gain` runs 4,089 s (45 to 72 s each) and the eleven `model` runs 1,698 s
+(137 to 177 s each). This is over the 12,000 s of CPU that a 2-core machine finishes in CI's 120 minutes, so
 `ci_cpu_time` stands in `signoff/pending`; no single run took more than 15 minutes of CPU.
 
 ![Code against input at typ](doc/converter_typ.png)

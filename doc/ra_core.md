@@ -36,7 +36,7 @@ doc/notes/ra_core-slow-switches.md).
 
 ## Bias
 
-A beta multiplier with K = 8 and a 44 kOhm rppd resistor sets about 1.6 uA at typ, with the diode near the current density of the
+A beta multiplier with K = 8 and a 40.3 kOhm rppd resistor sets about 1.76 uA at typ, with the diode near the current density of the
 input pair, so gm follows 1/R and the gain follows T/(R C). A PMOS mirror feeds twice that current into a 12 um x 4 um diode (20
 units of 0.6 um) whose gate voltage is V_B. A transmission gate of two 1 um devices, closed while `bias_hold` is high, samples V_B
 onto C_B (cap_cmim, 2.0 pF), which drives the tail. `bias_hold` opens half a clock before `bias_en` stops the bias, and the matched
@@ -165,7 +165,7 @@ source, the inputs, V_B, the mirror gate, the follower gate, the start-up sense 
 keep wider spaces to their neighbours, and other trunks stay 6 um from theirs. Every port is labelled on its Metal4 trunk in
 the top cell.
 
-The cell is 101.1 um x 275.4 um. From the bottom the rows are the bias PMOS, the bias resistor and switches, the constant-gm pair,
+The cell is 101.1 um x 273.9 um. From the bottom the rows are the bias PMOS, the bias resistor and switches, the constant-gm pair,
 C_B, the tail and V_B diode array, the input pair, the switches with C_RES, the loads, the trip latch and control gating, the
 clock-loss detector, and the two 80 um timer devices with their capacitors. The logic sits next to the amplifier because its switch
 nets toggle in every conversion.
@@ -177,7 +177,7 @@ nets toggle in every conversion.
 | Tail and V_B diode | 52 units of 0.6 um x 4 um on a checkerboard of 4 x 13 places (31 tail, 20 diode, one dummy) |
 | Constant-gm pair | Xmn1 in the middle of the eight Xmn2 units, a dummy at each end |
 | PMOS mirrors | Xmp3a, Xmp1, Xcs, Xmp2, Xmp3b between two dummies |
-| Resistor | four rppd segments of 21.05 um in series |
+| Resistor | four rppd segments of 19.55 um in series |
 | C_B, C_RES | one cap_cmim each, 36.5 um and 5.77 um square |
 
 Every dummy has gate, source and drain on vss (NMOS) or vdd (PMOS). The diode-connected devices tie gate to drain in Metal1.
@@ -187,18 +187,18 @@ Every dummy has gate, source and drain on vss (NMOS) or vdd (PMOS). The diode-co
 The picture is drawn from build/gds/ra_core.gds (`make layout`) by
 `KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py && python3 layout/plot_labels.py`.
 
-The figures below come from one run of `signoff run signoff/ra_core.toml` on the redrawn core's extracted layout (capacitance
-only) at commit 48a1007, with the schematic of the integrator as the load. It ended in SIGNOFF PASS: DRC found no error and LVS
-matched.
+The benches load C_RES with the integrator's schematic and with the 4 fF wire loads that `adc_core` puts on resp and resn.
+The figures below come from the clean-clone `.ci/run` of 837b064, whose `signoff run signoff/ra_core.toml` simulates the
+extracted layout (capacitance only). It ended in SIGNOFF PASS: DRC found no error and LVS matched.
 
 | Figure (`ra_gain`, extracted) | typ | slow | fast | Row |
 |---|---|---|---|---|
-| Gain just before a refresh (`ra_gain.gain`) | 17.44 | 15.63 | 18.24 | 13 to 24 |
-| Energy per conversion, pJ (`ra_gain.energy_pj`) | 1.42 | 0.91 | 2.20 | at most 1.5 at typ |
-| Swing memory, mV (`ra_gain.swing_diff_mv`) | 0.057 | 0.0005 | 0.93 | at most 3.5 |
-| V_B step at hold opening, mV (`ra_gain.vb_step_mv`) | -0.120 | -0.065 | -0.219 | below 0.3 |
-| Refresh conversion against the next, % (`ra_gain.refresh_gain_pct`) | 0.57 | 0.81 | 0.48 | within 1 |
-| Least pair, tail drain-source voltage over the slot, mV | 369, 289 | 282, 227 | 443, 344 | |
+| Gain just before a refresh (`ra_gain.gain`) | 17.52 | 15.52 | 18.32 | 13 to 24 |
+| Energy per conversion, pJ (`ra_gain.energy_pj`) | 1.47 | 0.94 | 2.26 | at most 1.5 at typ |
+| Swing memory, mV (`ra_gain.swing_diff_mv`) | 0.015 | 0.0023 | 0.50 | at most 3.5 |
+| V_B step at hold opening, mV (`ra_gain.vb_step_mv`) | -0.118 | -0.064 | -0.213 | below 0.3 |
+| Refresh conversion against the next, % (`ra_gain.refresh_gain_pct`) | 0.29 | 0.79 | 0.05 | within 1 |
+| Least pair, tail drain-source voltage over the slot, mV | 366, 284 | 283, 227 | 447, 337 | |
 
 The first drawn core read 17.09, 16.19 and 16.58 there, with 1.46 pJ at typ. The energy fell when the low-side clock-loss timer
 was gated by `clk` itself (1.30 pJ), and rose again with the 31-unit tail.
@@ -210,27 +210,31 @@ on each amplifier output where the layout has 13 fF (doc/notes/ra_core-layout-ou
 (doc/notes/ra_core-layout-energy.md). At slow the refresh conversion sits 0.75 % apart from the next, partly from coupling to the
 V_B diode node, which decays once the bias is off (doc/notes/ra_core-layout-vb-coupling.md).
 
-After the follower and hold switch change we ran the other benches of `signoff/adc.toml` that touch the core, one `signoff sim`
-each on the extracted layout (commit 96efed9).
+The same `.ci/run` ran the other benches of `signoff/adc.toml` that touch the core on the extracted layout.
 
 | Figure (extracted) | typ | slow | fast | Row |
 |---|---|---|---|---|
-| Bias settling to 0.1 % from zero, ns (`bias_start.settle_ns`) | 322 | 314 | 193 | at most 500 |
-| Gain, top plates at V_CMT - 50 mV and + 50 mV (`ra_gain`, `top_offset`) | 18.15, 16.09 | 16.25, 16.05 | 17.69, 15.48 | 13 to 24 |
-| Gain, 3 mismatch samples at slow (`--samples 3`) | | 15.12, 16.35, 17.27 | | 13 to 24 |
-| Halted current, worst of six stop points, nA (`ra_halt.idle_na`) | | | 46.3 | at most 100 at fast |
-| Gain after a restart, least and greatest (`ra_restart`) | 17.20, 17.20 | 16.26, 16.26 | 16.69, 16.69 | 13 to 24 |
-| Gain after a restart against the undisturbed run, worst, % | 0.003 | 0.020 | 0.009 | at most 1 |
+| Bias settling to 0.1 % from zero, ns (`bias_start.settle_ns`) | 336 | 350 | 249 | at most 500 |
+| Gain, top plates at V_CMT - 50 mV and + 50 mV (`ra_gain`, `top_offset`) | 17.44, 17.54 | 15.31, 15.67 | 18.35, 18.26 | 13 to 24 |
+| Gain, 30 mismatch samples at slow | | 14.18 to 16.58 | | 13 to 24 |
+| Halted current, worst of six stop points, nA (`ra_halt.idle_na`) | | | 46.9 | at most 100 at fast |
+| Gain after a restart, least and greatest (`ra_restart`) | 17.56, 17.56 | 15.60, 15.60 | 19.33, 19.33 | 13 to 24 |
+| Gain after a restart against the undisturbed run, worst, % | 0.010 | 0.063 | 0.002 | at most 1 |
 | Codes marked valid before the third conversion after a restart | 0 | 0 | 0 | 0 |
 
-At ss, 1.08 V and 105 C the bias settles in 471 ns (the slow `bias_start` deck with `.temp 105`).
+Over the eight combinations of ss and ff, 1.08 and 1.32 V, -40 and 105 C, with the top plates at V_CMT and ± 50 mV, the
+gain spans 13.26 (ss, 1.08 V, 105 C, 50 mV high) to 22.57 (ff, 1.32 V, -40 C, 50 mV high), and the 10 mismatch samples at
+ff, 1.32 V, -40 C span 20.50 to 23.85. At ss, 1.08 V and 105 C the bias settles in 480 ns. The gain follows the clock period,
+and at 16.32 MHz the low end reads 12.99 (`signoff sim` at 0fc1505's circuit), so the clock's tolerance is ± 1.5 %
+(doc/notes/ra_core-gain-wire-loads.md).
 
 ## Not yet done
 
-- One of 10 mismatch samples at ff, 1.32 V, -40 C reads 24.09 against 24 (`ra_gain_mismatch_cold` in `signoff/pending`).
+- The greatest of the 10 mismatch samples at ff, 1.32 V, -40 C is 0.6 % below 24, and a layout change redraws them
+  (doc/notes/ra_core-gain-wire-loads.md).
 - The stage's turn-off opens the output switches, the header and the tail switch on one edge, which moved the held gain by
   -11 to +7 % on the first redrawn core; a delayed turn-off of the header and tail switch was not tried.
-- On the extracted layout the refresh conversion differs from the next by up to 0.81 % (slow), and only part of that is traced.
+- On the extracted layout the refresh conversion differs from the next by up to 0.79 % (slow), and only part of that is traced.
 - `ra_restart` feeds the top plates from a residue source in place of the DAC. The whole converter has been run through a restart
   only in a shortened copy of the `converter` deck at typ.
-- The energy at fast (2.20 pJ on the extracted layout) is above 1.5 pJ. The row binds at typ only.
+- The energy at fast (2.26 pJ on the extracted layout) is above 1.5 pJ. The row binds at typ only.
