@@ -49,7 +49,7 @@ corner inside the same bench. The corners are typ (tt, 1.2 V, 27 C), slow (ss, 1
 | RA gain, 10 mismatch samples at ff, 1.32 V, -40 C (`ra_gain_mismatch_cold`) | 13 to 24 | | | 20.50 to 23.85 | extracted, `ra_gain` |
 | Least drain-source voltage of the RA pair and tail over the amplifying slot | | 366 mV, 284 mV | 283 mV, 227 mV | 447 mV, 337 mV | extracted, `ra_gain` |
 | Same at ss, 1.08 V, 105 C with the top plates 50 mV high | | | 156 mV, 299 mV | | extracted, `ra_gain` |
-| RA gain at ss, 1.08 V, 105 C with the clock at 16.24 MHz (+1.5 %), top plates at V_CMT and ± 50 mV | 13 to 24 | | 13.05 to 13.14 | | extracted, `ra_gain` with `--at tslot=6.157635e-08`, one `signoff sim` at 0fc1505 |
+| RA gain at ss, 1.08 V, 105 C with the clock at 16.24 MHz (+1.5 %), top plates at V_CMT and ± 50 mV | 13 to 24 | | 13.05 to 13.14 | | extracted, `ra_gain` with `--at tslot=6.157635e-08`, one `signoff sim` on 0fc1505's circuit |
 | Bias settling over supply and temperature (`bias_startup_range`), worst at ss, 1.08 V, 105 C | ≤ 500 ns | | 480 ns | | extracted, `bias_start` |
 | SNDR over supply and temperature (`sndr_range`), median of 20 seeds | ≥ 70 dB | | 74.71 to 75.07 dB | 75.08 to 75.44 dB | model, `model` |
 | Transistor decisions against the model's comparator by over 3 sigma (`decisions_against`) | ≤ 1 | 2 (missed) | 3 (missed) | 1 | model and extracted, `converter` |
